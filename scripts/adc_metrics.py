@@ -1,0 +1,126 @@
+"""rimsar converter measurements"""
+import math
+import statistics
+
+BITS = 10
+CODES = 1 << BITS
+FULL_SCALE_V = 2.0
+LSB_V = FULL_SCALE_V / CODES
+
+
+class MeasurementError(ValueError):
+    """Input that a measurement cannot use."""
+
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name}: not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name}: not finite: {value!r}")
+    return number
+
+
+def code_centre_lsb(code):
+    """Input, in LSB, at the centre of code k: (k - 511.5)."""
+    if not 0 <= code < CODES:
+        raise MeasurementError(f"code {code} outside 0..{CODES - 1}")
+    return code - (CODES / 2 - 0.5)
+
+
+def ideal_code(vin_diff, lsb=LSB_V):
+    """Ideal code for a differential input in volts; zero input is the 511/512 transition."""
+    vin_diff = _finite("input", vin_diff)
+    code = math.floor(vin_diff / lsb + 1e-9) + CODES // 2
+    return min(max(code, 0), CODES - 1)
+
+
+def code_errors_lsb(levels_v, codes, lsb=LSB_V):
+    """Each code's error from the ideal, in LSB, taking the input at the centre of its code."""
+    if len(levels_v) != len(codes):
+        raise MeasurementError(f"{len(levels_v)} levels but {len(codes)} codes")
+    if not levels_v:
+        raise MeasurementError("no levels")
+    errors = []
+    for level, code in zip(levels_v, codes):
+        level = _finite("level", level)
+        code = _finite("code", code)
+        if code != int(code) or not 0 <= code < CODES:
+            raise MeasurementError(f"code {code} is not a {BITS}-bit code")
+        errors.append(code - (level / lsb + CODES / 2 - 0.5))
+    return errors
+
+
+def max_error_offset_removed(levels_v, codes, lsb=LSB_V):
+    """Worst code error in LSB after the run's median error is removed; also the median."""
+    errors = code_errors_lsb(levels_v, codes, lsb)
+    offset = statistics.median(errors)
+    return max(abs(error - offset) for error in errors), offset
+
+
+def missing_codes(codes):
+    """Codes between the lowest and the highest seen in a fine sweep that never appear."""
+    if not codes:
+        raise MeasurementError("no codes")
+    seen = set()
+    for code in codes:
+        code = _finite("code", code)
+        if code != int(code) or not 0 <= code < CODES:
+            raise MeasurementError(f"code {code} is not a {BITS}-bit code")
+        seen.add(int(code))
+    return sorted(set(range(min(seen), max(seen) + 1)) - seen)
+
+
+def energy_shares_fj(charges_c, vdd, comparisons):
+    """Energy per comparison in fJ of each supply share, from the charge each drew over the run."""
+    vdd = _finite("vdd", vdd)
+    if vdd <= 0:
+        raise MeasurementError(f"vdd must be positive: {vdd}")
+    if int(comparisons) != comparisons or comparisons < 1:
+        raise MeasurementError(f"comparisons must be a positive count: {comparisons}")
+    if not charges_c:
+        raise MeasurementError("no charges")
+    shares = {}
+    for name, charge in charges_c.items():
+        charge = _finite(name, charge)
+        if charge < 0:
+            raise MeasurementError(f"{name}: negative charge {charge} C, a supply that takes charge back")
+        shares[name] = charge * vdd / comparisons * 1e15
+    shares["total"] = sum(shares.values())
+    return shares
+
+
+def power_shares_uw(charges_c, volts, duration_s):
+    """Mean power in uW of each rail or reference, from the charge drawn at its voltage over the run."""
+    duration_s = _finite("duration", duration_s)
+    if duration_s <= 0:
+        raise MeasurementError(f"duration must be positive: {duration_s}")
+    if set(charges_c) != set(volts):
+        raise MeasurementError(f"charges for {sorted(charges_c)} but voltages for {sorted(volts)}")
+    if not charges_c:
+        raise MeasurementError("no charges")
+    shares = {}
+    for name, charge in charges_c.items():
+        shares[name] = _finite(name, charge) * _finite(name, volts[name]) / duration_s * 1e6
+    shares["total"] = sum(shares.values())
+    return shares
+
+
+def read_table(path, columns):
+    """Rows of numbers from a whitespace table that a deck wrote; fails on any short or garbled row."""
+    rows = []
+    try:
+        text = open(path, encoding="ascii").read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+        rows.append([_finite(f"{path}:{number}", field) for field in fields])
+    if not rows:
+        raise MeasurementError(f"{path}: no rows")
+    return rows
