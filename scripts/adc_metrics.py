@@ -91,8 +91,12 @@ def energy_shares_fj(charges_c, vdd, comparisons):
     return shares
 
 
-def power_shares_uw(charges_c, volts, duration_s):
-    """Mean power in uW of each rail or reference, from the charge drawn at its voltage over the run."""
+def power_shares_uw(charges_c, volts, duration_s, references=()):
+    """Mean power in uW of each rail or reference, from the charge drawn at its voltage over the run.
+
+    Charge returned to a reference is counted as drawn, because its buffer must sink it.
+    A rail that returns charge is an error.
+    """
     duration_s = _finite("duration", duration_s)
     if duration_s <= 0:
         raise MeasurementError(f"duration must be positive: {duration_s}")
@@ -102,9 +106,36 @@ def power_shares_uw(charges_c, volts, duration_s):
         raise MeasurementError("no charges")
     shares = {}
     for name, charge in charges_c.items():
-        shares[name] = _finite(name, charge) * _finite(name, volts[name]) / duration_s * 1e6
+        voltage = _finite(name, volts[name])
+        if voltage <= 0:
+            raise MeasurementError(f"{name}: voltage must be positive: {voltage}")
+        charge = _finite(name, charge)
+        if charge < 0 and name not in references:
+            raise MeasurementError(f"{name}: negative charge {charge} C on a rail")
+        shares[name] = abs(charge) * voltage / duration_s * 1e6
     shares["total"] = sum(shares.values())
     return shares
+
+
+def read_named(path):
+    """Rows of a name and its numbers from a table that a deck wrote."""
+    rows = {}
+    try:
+        text = open(path, encoding="ascii").read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, *fields = line.split()
+        if not fields:
+            raise MeasurementError(f"{path}:{number}: {name} has no value")
+        if name in rows:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        rows[name] = [_finite(f"{path}:{number}", field) for field in fields]
+    if not rows:
+        raise MeasurementError(f"{path}: no rows")
+    return rows
 
 
 def read_table(path, columns):

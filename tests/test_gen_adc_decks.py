@@ -1,0 +1,50 @@
+"""Converter deck generator tests"""
+from pathlib import Path
+
+import pytest
+
+import gen_adc_decks as gen
+from adc_metrics import LSB_V, ideal_code
+
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+
+
+def test_sixteen_levels_are_code_centres_over_95_percent():
+    levels = gen.sixteen_levels()
+    assert len(levels) == 16
+    for level in levels:
+        assert (level / LSB_V + 511.5) == pytest.approx(round(level / LSB_V + 511.5))
+    span = (levels[-1] - levels[0]) / 2.0
+    assert span == pytest.approx(0.95, abs=0.01)
+    assert levels == sorted(levels)
+
+
+def test_corner_levels_hold_every_code_of_508_to_515_twice():
+    codes = [ideal_code(level) for level in gen.corner_levels()]
+    for code in range(508, 516):
+        assert codes.count(code) == 2
+    for code in (255, 256, 767, 768):
+        assert codes.count(code) == 2
+
+
+def test_corner_levels_put_one_input_in_the_dead_zone_of_regular_switches():
+    inputs = [gen.COMMON_V + sign * level / 2 for level in gen.corner_levels() for sign in (1, -1)]
+    assert any(0.65 <= value <= 0.95 for value in inputs)
+
+
+def test_pwl_times_increase_and_levels_follow():
+    text = gen.pwl([0.1, 0.2, 0.3])
+    words = text[4:-1].split()
+    times = [float(word[:-1]) for word in words[::2]]
+    values = [float(word) for word in words[1::2]]
+    assert times == sorted(times)
+    assert values[0] == 0.1 and values[-1] == 0.3
+    assert times[1] == pytest.approx(gen.START_NS + gen.CHANGE_NS)
+
+
+def test_committed_decks_match_the_generator():
+    assert (BENCH / "adc_levels.sp").read_text() == gen.deck("16 levels", gen.sixteen_levels(), "cosim")
+    assert (BENCH / "adc_corners.sp").read_text() == gen.deck(
+        "coarse and half-LSB levels", gen.corner_levels(), "cosim")
+    assert (BENCH / "adc_power.sp").read_text() == gen.deck(
+        "power, logic as transistors", gen.power_levels(), "transistors")
