@@ -1,0 +1,142 @@
+* rimsar comparator input noise, frozen operating points
+* The noise figure is an estimate from .noise at frozen operating points, not a
+* transient noise run. The pair's noise current into the held outputs, with C_P from
+* an AC run at the same point, is integrated over the window as white noise, and the
+* output variance is referred to the input by the transient gain at the window's end.
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp_src vrefp_s 0 1.0
+rrefp vrefp_s vrefp 50
+
+* top-plate switches to vrefp
+vtop top_s 0 pwl(0 {vdd} 8n {vdd} 8.2n 0)
+rtop top_s top_g 50
+vtopb topb_s 0 pwl(0 0 8n 0 8.2n {vdd})
+rtopb topb_s top_gb 50
+Xtop_np inp top_g vrefp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtop_pp inp top_gb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtop_nn inn top_g vrefp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtop_pn inn top_gb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* input, 1 mV differential, each input the top plate of one DAC side
+vip_src vip_s 0 pwl(0 0.5 10n 0.5 10.2n 0.5005)
+rip vip_s vip_b 100
+Xdac_p inp vip_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
+vin_src vin_s 0 pwl(0 0.5 10n 0.5 10.2n 0.4995)
+rin vin_s vin_b 100
+Xdac_n inn vin_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
+
+* clock through the drivers' clock gate
+vclk clk_s 0 pulse(0 {vddd} 20n 0.2n 0.2n 31.05n 62.5n)
+rclk clk_s clk 50
+ven en_s 0 {vddd}
+ren en_s cmp_en 50
+xdrv 0 0 0 cmp_en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk nc_smp_g
++ nc_smp_gb nc_top_g nc_top_gb nc_vc_g nc_vc_gb nc_bs9_g nc_bs9_gb nc_bs8_g nc_bs8_gb
++ nc_bs7_g nc_bs7_gb nc_bs6_g nc_bs6_gb nc_bs5_g nc_bs5_gb nc_bs4_g nc_bs4_gb nc_bs3_g
++ nc_bs3_gb nc_bs2_g nc_bs2_gb nc_bs1_g nc_bs1_gb nc_up9_g nc_up9_gb nc_up8_g nc_up8_gb
++ nc_up7_g nc_up7_gb nc_up6_g nc_up6_gb nc_up5_g nc_up5_gb nc_up4_g nc_up4_gb nc_up3_g
++ nc_up3_gb nc_up2_g nc_up2_gb nc_up1_g nc_up1_gb nc_dn9_g nc_dn9_gb nc_dn8_g nc_dn8_gb
++ nc_dn7_g nc_dn7_gb nc_dn6_g nc_dn6_gb nc_dn5_g nc_dn5_gb nc_dn4_g nc_dn4_gb nc_dn3_g
++ nc_dn3_gb nc_dn2_g nc_dn2_gb nc_dn1_g nc_dn1_gb cmp_clk cmp_clkb vdda 0 rimsar_drivers
+
+* comparator for the transient
+xpre inp inn dip din cmp_clk cmp_clkb vdda 0 rimsar_preamp
+xlat dip din cmp_clkb q qb vdda 0 rimsar_latch
+xinv_q q 0 0 vddd vddd q_l sky130_fd_sc_hd__inv_1
+xinv_qb qb 0 0 vddd vddd qb_l sky130_fd_sc_hd__inv_1
+cw_q q 0 2f $ wire to the logic
+cw_qb qb 0 2f $ wire to the logic
+
+* frozen copy, every preamp node held at one instant of the transient
+* The latch copy is held in reset so that it loads the outputs as it does before it
+* fires. The senses turn the held outputs' currents into volts for .noise.
+vh_inp f_inp 0 dc 1.0 ac 1
+vh_inn f_inn 0 dc 1.0
+vh_clk f_clk 0 dc {vdd}
+xf_pre f_inp f_inn f_dip f_din f_clk 0 vdda 0 rimsar_preamp
+vh_tail xf_pre.tail 0 dc 0
+vh_dip f_dip 0 dc {vdd}
+vh_din f_din 0 dc {vdd}
+xf_lat f_dip f_din f_clk f_q f_qb vdda 0 rimsar_latch
+hs_p f_sp 0 vh_dip 1
+hs_n f_sn 0 vh_din 1
+
+.control
+save v(vdda) v(inp) v(inn) v(dip) v(din) v(xpre.tail) v(cmp_clk) v(xlat.lp)
+tran 0.02n 50n
+
+* find the window, from the tail switch closing to the latch starting to fire
+let half = mean(v(vdda))/2
+let tenth = mean(v(vdda))/10
+meas tran t_start when v(cmp_clk)=$&half rise=1
+meas tran t_end when v(xlat.lp)=$&tenth rise=1
+let t_sense = t_start - 0.5e-9
+meas tran in_p find v(inp) at=$&t_sense
+meas tran in_n find v(inn) at=$&t_sense
+meas tran out_p find v(dip) at=$&t_end
+meas tran out_n find v(din) at=$&t_end
+let window = t_end - t_start
+let gain = (out_n - out_p)/(in_p - in_n)
+let f_white = 1/window
+set fw = "$&f_white"
+
+* save every vector of the small-signal runs
+save all
+
+* sum the noise of each slice of the window at its own frozen point
+let points = 16
+let slice = window/points
+let var_out = 0
+let cp_sum = 0
+let k = 0
+while k < points
+  let t_k = t_start + (k + 0.5)*slice
+  meas tran h_inp find v(inp) at=$&t_k
+  meas tran h_inn find v(inn) at=$&t_k
+  meas tran h_tail find v(xpre.tail) at=$&t_k
+  meas tran h_dip find v(dip) at=$&t_k
+  meas tran h_din find v(din) at=$&t_k
+  alter vh_inp dc = $&h_inp
+  alter vh_inn dc = $&h_inn
+  alter vh_tail dc = $&h_tail
+  alter vh_dip dc = $&h_dip
+  alter vh_din dc = $&h_din
+
+  * take C_P from the held outputs' admittance
+  alter vh_inp ac = 0
+  alter vh_dip ac = 1
+  alter vh_din ac = 1
+  ac lin 1 $fw $fw
+  let c_k = (abs(imag(i(vh_dip))) + abs(imag(i(vh_din))))/(4*pi*$fw)
+  set c_val = "$&c_k"
+  setplot tran1
+  alter vh_dip ac = 0
+  alter vh_din ac = 0
+  alter vh_inp ac = 1
+
+  * take the differential noise current density
+  noise v(f_sp,f_sn) vh_inp lin 1 $fw $fw
+  let s_k = onoise_spectrum*onoise_spectrum
+  set s_val = "$&s_k"
+  setplot tran1
+  let c_now = $c_val
+  let var_out = var_out + $s_val*slice/(2*c_now*c_now)
+  let cp_sum = cp_sum + c_now
+  let k = k + 1
+end
+
+let noise_mv = sqrt(var_out)/gain*1e3
+let out_rms_mv = sqrt(var_out)*1e3
+let window_ns = window*1e9
+let cp_ff = cp_sum/points*1e15
+echo "note: noise_mv is an estimate from .noise at frozen operating points"
+echo "noise_mv = $&noise_mv"
+echo "gain = $&gain"
+echo "window_ns = $&window_ns"
+echo "out_rms_mv = $&out_rms_mv"
+echo "cp_ff = $&cp_ff"
+.endc
+.end

@@ -1,0 +1,11 @@
+// gate_spice test netlist, open input pin
+
+module small(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__nand2_1 _1_ (
+    .A(a),
+    .B(),
+    .Y(y)
+  );
+endmodule
