@@ -1,10 +1,14 @@
 // rimsar SAR co-simulation wrapper
 
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
+// The Icarus shim of d_cosim passes at most 32 bits a port, so the outputs
+// are two vectors. ngspice joins them in port order, most significant bit
+// first: the deck lists {ctl, res} as one bracket of 42 nodes.
 module rimsar_sar_cosim (
-    input  logic [3:0]  din,
-    output logic [41:0] dout
+    input  wire [3:0]  din,
+    output wire [30:0] ctl,
+    output wire [10:0] res
 );
 
   logic       smp;
@@ -33,6 +37,7 @@ module rimsar_sar_cosim (
       .valid (valid)
   );
 
-  assign dout = {smp, top, vc, cmp_en, bs, up, dn, data, valid};
+  assign ctl = {smp, top, vc, cmp_en, bs, up, dn};
+  assign res = {data, valid};
 
 endmodule

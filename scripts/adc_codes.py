@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_metrics import (LSB_V, MeasurementError, code_errors_lsb,  # noqa: E402
-                         max_error_offset_removed, missing_codes, read_table)
+                         fine_sweeps, max_error_offset_removed, missing_codes,
+                         read_table)
 
 
 def report(run_dir):
@@ -16,14 +17,18 @@ def report(run_dir):
     codes = [row[1] for row in rows]
     errors = code_errors_lsb(levels, codes)
     worst, median = max_error_offset_removed(levels, codes)
-    missing = missing_codes(codes)
+    sweeps = fine_sweeps(levels, codes)
+    missing = sorted(code for sweep in sweeps for code in missing_codes(sweep))
     lines = ["level_mv    code  error_lsb"]
     lines += [f"{level * 1e3:9.3f}  {int(code):5d}  {error:+8.2f}"
               for level, code, error in zip(levels, codes, errors)]
     if missing:
         lines.append("missing: " + " ".join(str(code) for code in missing))
     figures = {"max_error_lsb": worst, "median_error_lsb": median,
-               "missing_codes": len(missing), "levels": len(levels)}
+               "levels": len(levels), "sweeps": len(sweeps)}
+    if sweeps:
+        # missing codes are counted only where the levels step by half an LSB
+        figures["missing_codes"] = len(missing)
     return lines, figures
 
 

@@ -59,6 +59,23 @@ def max_error_offset_removed(levels_v, codes, lsb=LSB_V):
     return max(abs(error - offset) for error in errors), offset
 
 
+def fine_sweeps(levels_v, codes, lsb=LSB_V):
+    """Codes of each run of levels stepped by at most half an LSB, in level order."""
+    if len(levels_v) != len(codes):
+        raise MeasurementError(f"{len(levels_v)} levels but {len(codes)} codes")
+    pairs = sorted((_finite("level", level), code) for level, code in zip(levels_v, codes))
+    sweeps, current = [], []
+    for index, (level, code) in enumerate(pairs):
+        if current and level - pairs[index - 1][0] > 0.5 * lsb * 1.01:
+            if len(current) > 1:
+                sweeps.append(current)
+            current = []
+        current.append(code)
+    if len(current) > 1:
+        sweeps.append(current)
+    return sweeps
+
+
 def missing_codes(codes):
     """Codes between the lowest and the highest seen in a fine sweep that never appear."""
     if not codes:

@@ -3,7 +3,7 @@ import pytest
 
 from adc_metrics import (LSB_V, MeasurementError, code_centre_lsb, code_errors_lsb,
                          energy_shares_fj, ideal_code, max_error_offset_removed,
-                         missing_codes, power_shares_uw, read_named, read_table)
+                         fine_sweeps, missing_codes, power_shares_uw, read_named, read_table)
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 
@@ -132,3 +132,14 @@ def test_read_named():
     rows = read_named(CASES / "charges_tt.txt")
     assert rows["vdda"] == [-1.5e-11, 1.8]
     assert rows["duration_s"] == [3e-06]
+
+
+def test_fine_sweeps_split_at_steps_over_half_an_lsb():
+    lsb = LSB_V
+    levels = [0.0, 0.5 * lsb, 1.0 * lsb, 3.0 * lsb, 10 * lsb, 10.5 * lsb]
+    codes = [512, 512, 513, 514, 522, 522]
+    assert fine_sweeps(levels, codes) == [[512, 512, 513], [522, 522]]
+    assert fine_sweeps(list(reversed(levels)), list(reversed(codes))) == [[512, 512, 513], [522, 522]]
+    assert fine_sweeps([0.0, 0.6 * lsb], [512, 512]) == []
+    with pytest.raises(MeasurementError):
+        fine_sweeps([0.0], [512, 513])
