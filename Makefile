@@ -22,9 +22,9 @@ build/rimsar_sar_cosim.vvp: rtl/rimsar_sar_cosim.sv rtl/rimsar_sar.sv
 	iverilog -g2012 -o $@ rtl/rimsar_sar_cosim.sv rtl/rimsar_sar.sv
 
 synth: build/rimsar_sar.spice
-build/rimsar_sar.v: rtl/rimsar_sar.sv scripts/synth.ys
+build/rimsar_sar.v: rtl/rimsar_sar.sv scripts/synth.tcl
 	mkdir -p build
-	TMPDIR=/tmp yosys -q -s scripts/synth.ys
+	yosys -q -l build/synth.log -c scripts/synth.tcl
 build/rimsar_sar.spice: build/rimsar_sar.v scripts/gate_spice.py
 	$(PYTHON) scripts/gate_spice.py build/rimsar_sar.v $@
 

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and hand calculation. The first review found R1 to R10, and the plan was fixed before any circuit was drawn. The second review gave the cases C1 to C4, which were checked against the first-cut circuits. The test column names the bench or row that covers each case, or says "pending" where that part is not built yet.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - ss_cold, vinp 0.8 V: a transmission gate of regular devices is below threshold, so the bus settles in microseconds
+     - serious
+     - Every switch that carries the input, vcm or vrefp is lvt and sized at ss_cold
+     - input_path at every corner (row input_error); adc_corners levels with one input between 0.65 and 0.95 V
+   * - R2
+     - ss_cold: a pfet_01v8 latch input has a 0.81 V threshold, above the preamp's output drop
+     - serious
+     - Latch input pair is pfet_01v8_lvt
+     - comp_mismatch at ss_cold prints preamp_cm_v when the latch fires, beside decision_ns
+   * - R3
+     - ss_cold, MSB move: a pfet_01v8 to vrefp has 1.0 V of gate drive and settles with a 20 ns time constant
+     - serious
+     - vrefp switches are pfet_01v8_lvt, sized for 20 ns settling at ss_cold with capacitors high
+     - dac_step at every corner (row dac_error)
+   * - R4
+     - tt, 1 mV input: preamp, clock gate and latch take 130 to 165 fJ, not 105 fJ
+     - serious
+     - Budget restated from the loads; the clock gate is counted
+     - comp_energy prints the preamp, latch and clock-gate shares
+   * - R5
+     - tt, bit-1 capacitor never leaves the bus: 16 code-centre levels still pass with the median removed
+     - serious
+     - adc_corners adds half-LSB sweeps and prints missing_codes, held at 0 at every corner. The sweep spans codes 508 to 515, because a sweep across 510 to 513 alone sees only 511 and 512 with this fault and counts no gap.
+     - Planted fault tests/faults/bit1_on_bus.patch, caught by the row missing_codes
+   * - R6
+     - An NMOS tail reset on cmp_clk would short the tail during the comparison
+     - minor
+     - The clock gate gives the comparator both cmp_clk and cmp_clkb
+     - comp_energy prints the tail voltage at each rising edge (tail_reset_mv)
+   * - R7
+     - The kit adds dw to the unit capacitor: 9.25 fF at tt, 11.2 fF at ss_cold, 7.5 fF at ff_hot
+     - minor
+     - Budgets use the kit's values; comparator benches load their inputs with the DAC's capacitance
+     - comp_noise, comp_energy and comp_mismatch load each input with the array
+   * - R8
+     - Code 512 was not centred on zero, and valid pulsed only when data changed
+     - minor
+     - Code k is centred at (k - 511.5) LSB; valid is high for one cycle after every conversion
+     - tests/test_adc_metrics.py checks the ideal code at 0 and at plus and minus half an LSB; the logic bench is pending
+   * - R9
+     - The tt Liberty gives about 41 fJ a cycle for each flip-flop, about 35 uW for the logic alone
+     - minor
+     - The power budget gives the logic 40 uW
+     - adc_power prints the vdda, vddd, vrefp and vcm shares
+   * - R10
+     - The corners never put vddd 0.48 V above vdda, nor passives against transistors
+     - minor
+     - The crossings are run once outside CI before the corners count as closed
+     - pending (key crossings)
+   * - C1
+     - ss_cold: the error that matters is the voltage across the capacitors, behind the bit and top switches, not the bus voltage
+     - serious
+     - input_path measures the weighted differential voltage across the capacitors when the top switch opens
+     - input_path prints input_error_lsb (row input_error, 0.25 LSB at every corner)
+   * - C2
+     - An inverter that exists only in the bench can reverse q between the latch and the logic
+     - serious
+     - The decks drive port q from the inverter on qb and port qb from the inverter on q, so the logic sees the latch's polarity; the power run, with the synthesised logic, must also convert
+     - adc_power prints max_error_lsb (row power_codes, 1 LSB at tt)
+   * - C3
+     - The preamp and latch drawn as separate cells leave the dip and din routes in no netlist
+     - serious
+     - rimsar_comparator is to be drawn as a third cell that places both blocks and routes dip, din and the clocks, with DRC, LVS and its extracted netlist in every comparator and converter bench
+     - pending (keys comparator_layout and comparator_extracted)
+   * - C4
+     - ss_cold: a 0.5 V comparison leaves the pair's common source high, which weakens the next, critical decision
+     - serious
+     - comp_mismatch precedes each timed decision with 0.5 V comparisons of both polarities; adc_corners adds quarter-LSB levels around the 255/256 and 767/768 transitions
+     - comp_mismatch at ss_cold (row decision_time); adc_corners at every corner
