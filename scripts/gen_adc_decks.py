@@ -128,8 +128,6 @@ def deck(title, levels, logic):
               ".control",
               "save " + " ".join(f"v({name})" for name in DATA)
               + (" v(vdda) v(vddd) i(vdda) i(vddd) i(vrefp_src) i(vcm_src)" if logic == "transistors" else ""),
-              "* reltol 1e-4: at the default 1e-3 the top plates drift by about 1 mV, half an LSB",
-              "option reltol=1e-4",
               f"tran 0.5n {stop_ns:g}n",
               "",
               "* read each conversion's code",
