@@ -83,5 +83,5 @@ Findings
    * - C4
      - ss_cold: a 0.5 V comparison leaves the pair's common source high, which weakens the next, critical decision
      - serious
-     - comp_mismatch precedes each timed decision with 0.5 V comparisons of both polarities; adc_corners adds quarter-LSB levels around the 255/256 and 767/768 transitions
+     - comp_mismatch precedes each timed decision with 0.5 V comparisons of both polarities; adc_corners adds levels at 0.25 and 0.75 LSB on each side of the 255/256 and 767/768 transitions
      - comp_mismatch at ss_cold (row decision_time); adc_corners at every corner

@@ -15,7 +15,19 @@ rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 (sky130A, s
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads), made by `signoff run signoff/rimsar.toml` in `make test`. Nothing is drawn or extracted yet, so no row is met on an extracted layout.
 
-RESULTS_TABLE
+| Row | Limit | Result | Corners | Bench |
+|---|---|---|---|---|
+| levels_error: 16 DC levels, code error with offset removed | at most 1 LSB | 0 LSB (all 16 codes ideal) | tt | adc_levels |
+| corner_levels_error: 29 levels, code error with offset removed | at most 1 LSB | 0.25 LSB at each corner (every code ideal; the half-LSB levels sit 0.25 LSB from a code centre) | tt, ss_cold, ff_hot | adc_corners |
+| missing_codes: codes missing in the half-LSB sweeps | 0 | 0 at each corner | tt, ss_cold, ff_hot | adc_corners |
+| power at 1 MS/s, logic as kit transistors | at most 100 uW | 31.0 uW (vdda 5.5, vddd 23.8, vrefp 1.75, vcm 0.03) | tt | adc_power |
+| power_codes: code error of the power run, offset removed | at most 1 LSB | 1 LSB (one of 4 codes is 1 high) | tt | adc_power |
+| decision_time, 0.5 mV past each sample's offset | at most 15 ns | 12.35 ns worst of 40 samples | ss_cold | comp_mismatch |
+| offset_sigma | at most 8 mV (stretch 4 mV) | 2.85 mV, 40 samples (-5.75 to 6.80 mV) | ss_cold | comp_mismatch |
+| input_noise, estimate from .noise at frozen operating points | at most 0.5 mV rms | 0.454 mV rms | tt | comp_noise |
+| energy per comparison, 1 mV input | at most 150 fJ (stretch 80 fJ) | 148.2 fJ (preamp 69.6, latch and SR 46.1, clock gate 32.5); stretch not met | tt | comp_energy |
+| input_error: voltage across the capacitors when the top switch opens | at most 0.25 LSB | 0.0002 LSB worst | tt, ss_cold, ff_hot | input_path |
+| dac_error: top plate 20 ns after the MSB and MSB-1 moves | at most 0.25 LSB | 0.0031 LSB worst | tt, ss_cold, ff_hot | dac_step |
 
 Rows not yet met, and parts not yet built, are listed in signoff/pending, which CI prints.
 
