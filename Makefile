@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/rimsar.toml
+JOBS ?= $(shell nproc)
 LEVELS_RUN := build/signoff/rimsar.sim.adc_levels/spec/adc_levels/tt
 
 .PHONY: all setup rtl synth decks levels test pytest signoff clean
@@ -45,7 +46,7 @@ pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -36,6 +36,9 @@ Leakage droop at ff_hot
 Code error at the ends of the range
    At codes near 24 and 999 the last decision came out wrong for a residue of 0.54 LSB. The comparator draws a common-mode charge from both top plates when its tail switch closes. At a code near either end one array sits mostly on vrefp through a pfet_01v8_lvt of about 370 ohm, and the other mostly on vss through an nfet_01v8 of about 70 ohm, so the kick turned into a differential error of over 1 LSB in the first nanosecond. The vss switches are now sized to the resistance of the vrefp switches.
 
+Comparator kick at a code centre (open)
+   In the power run, with the logic as kit transistors, the last decision of code 700 came out 1 high for a residue of +0.50 LSB. The co-simulated run of the same level decides it correctly, and the top plates of the two runs agree within 0.02 LSB. When the tail switch closes, the common-mode kick still leaves a differential dip of about 0.47 LSB for 0.3 ns at this code, so the decision sits within the simulator's tolerance. The code error is 1 LSB, which the row power_codes allows. Reducing the kick, or its differential part, is left to the corner and mismatch work.
+
 Converter benches
 -----------------
 
