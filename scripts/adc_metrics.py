@@ -134,16 +134,34 @@ def power_shares_uw(charges_c, volts, duration_s, references=()):
     return shares
 
 
-def read_named(path):
-    """Rows of a name and its numbers from a table that a deck wrote."""
-    rows = {}
+def value_at(times, values, instant):
+    """Linear interpolation of a waveform at an instant inside the run."""
+    if not times[0] <= instant <= times[-1] + 1e-15:
+        raise MeasurementError(f"instant {instant:.4g} s outside the run ({times[0]:.4g} to {times[-1]:.4g} s)")
+    for index in range(1, len(times)):
+        if times[index] >= instant:
+            span = times[index] - times[index - 1]
+            if span <= 0:
+                return values[index]
+            weight = (instant - times[index - 1]) / span
+            return values[index - 1] + weight * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def _data_lines(path):
+    """Numbered lines of a table that a deck wrote, without blanks and comments."""
     try:
         text = open(path, encoding="ascii").read()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
+    return [(number, line) for number, line in enumerate(text.splitlines(), 1)
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+def read_named(path):
+    """Rows of a name and its numbers from a table that a deck wrote."""
+    rows = {}
+    for number, line in _data_lines(path):
         name, *fields = line.split()
         if not fields:
             raise MeasurementError(f"{path}:{number}: {name} has no value")
@@ -158,13 +176,7 @@ def read_named(path):
 def read_table(path, columns):
     """Rows of numbers from a whitespace table that a deck wrote; fails on any short or garbled row."""
     rows = []
-    try:
-        text = open(path, encoding="ascii").read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
+    for number, line in _data_lines(path):
         fields = line.split()
         if len(fields) != columns:
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {columns}")

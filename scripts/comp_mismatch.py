@@ -6,6 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from adc_metrics import MeasurementError, value_at  # noqa: E402
+
 RANGE_MV = 40.0
 STEPS = 12
 OVERDRIVE_MV = 0.5
@@ -42,10 +45,6 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
-
-
-class MeasurementError(RuntimeError):
-    """A simulation failed or its output could not be read."""
 
 
 def bisect_offset(compare, low, high, steps):
@@ -93,20 +92,6 @@ def read_wrdata(path):
         for name, number in zip(names, numbers):
             columns[name].append(number)
     return columns
-
-
-def value_at(times, values, instant):
-    """Linear interpolation of a waveform at one instant inside it."""
-    if not times[0] <= instant <= times[-1]:
-        raise MeasurementError(f"instant {instant:.4g} s lies outside the waveform")
-    for index in range(1, len(times)):
-        if times[index] >= instant:
-            span = times[index] - times[index - 1]
-            if span <= 0:
-                return values[index]
-            share = (instant - times[index - 1]) / span
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
 
 
 def crossing_time(times, values, level, start, rising=True, stop=None):

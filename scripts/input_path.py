@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from adc_metrics import LSB_V, MeasurementError  # noqa: E402
+from adc_metrics import LSB_V, MeasurementError, value_at  # noqa: E402
 
 SAMPLE_S = 312.5e-9
 COPIES = 12
@@ -45,20 +45,6 @@ def read_waves(path, names):
     if len(rows) < 2:
         raise MeasurementError(f"{path}: fewer than two time points")
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
-
-
-def value_at(times, values, instant):
-    """Linear interpolation of a waveform at an instant inside the run."""
-    if not times[0] <= instant <= times[-1] + 1e-15:
-        raise MeasurementError(f"instant {instant:.4g} s outside the run ({times[0]:.4g} to {times[-1]:.4g} s)")
-    for index in range(1, len(times)):
-        if times[index] >= instant:
-            span = times[index] - times[index - 1]
-            if span <= 0:
-                return values[index]
-            weight = (instant - times[index - 1]) / span
-            return values[index - 1] + weight * (values[index] - values[index - 1])
-    return values[-1]
 
 
 def across_caps(bottoms, bus, top):
