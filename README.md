@@ -13,11 +13,11 @@ rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 (sky130A, s
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads), made by `signoff run signoff/rimsar.toml` in `make test`. Nothing is drawn or extracted yet, so no row is met on an extracted layout.
+Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads), from the run of `signoff run signoff/rimsar.toml` that `make test` makes, at the bench and corners named in the row. Its table is left in build/signoff/rimsar/spec/table.md. Nothing is drawn or extracted yet, so no row is met on an extracted layout, and the rows that the specification sets on the extracted comparator are met on the schematic only.
 
 | Row | Limit | Result | Corners | Bench |
 |---|---|---|---|---|
-| levels_error: 16 DC levels, code error with offset removed | at most 1 LSB | 0 LSB (all 16 codes ideal) | tt | adc_levels |
+| levels_error: 16 DC levels, code error with offset removed | at most 1 LSB | 0.00002 LSB (all 16 codes ideal) | tt | adc_levels |
 | corner_levels_error: 29 levels, code error with offset removed | at most 1 LSB | 0.25 LSB at each corner (every code ideal; the half-LSB levels sit 0.25 LSB from a code centre) | tt, ss_cold, ff_hot | adc_corners |
 | missing_codes: codes missing in the half-LSB sweeps | 0 | 0 at each corner | tt, ss_cold, ff_hot | adc_corners |
 | power at 1 MS/s, logic as kit transistors | at most 100 uW | 31.0 uW (vdda 5.5, vddd 23.8, vrefp 1.75, vcm 0.03) | tt | adc_power |
@@ -65,7 +65,7 @@ make          # set up, build the logic, convert the 16 levels at tt and print t
 make test     # set up, build, run the pytest tests, then signoff run signoff/rimsar.toml
 ```
 
-`make` takes about 4 minutes and `make test` about MAKE_TEST_MINUTES minutes on 8 cores. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`.
+`make` takes about 4 minutes and `make test` about 21 minutes on 8 cores, of which adc_power takes 15. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`.
 
 ## Files
 
