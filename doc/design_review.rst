@@ -85,3 +85,25 @@ Findings
      - serious
      - comp_mismatch precedes each timed decision with 0.5 V comparisons of both polarities; adc_corners adds levels at 0.25 and 0.75 LSB on each side of the 255/256 and 767/768 transitions
      - comp_mismatch at ss_cold (row decision_time); adc_corners at every corner
+
+Departures from the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Departure
+     - Reason
+   * - The d_cosim wrapper has one input vector and two output vectors (31 and 11 bits)
+     - The Icarus shim of d_cosim passes at most 32 bits a port. ngspice keeps the port order, so the decks still list the 42 outputs as one bracket.
+   * - The half-LSB sweep spans codes 508 to 515, not 510 to 513
+     - With bit 1 dead, a sweep across 510 to 513 sees only codes 511 and 512 and counts no gap (R5).
+   * - C_TAIL / C_P is about 3, not 3.5
+     - 66 fF against 22 fF gives a 0.7 V drop at ss_cold, which turns the lvt latch inputs fully on while the pair stays saturated, and keeps the preamp's energy near 70 fJ.
+   * - The latch's SR stage is two NAND gates behind two isolating inverters
+     - A NOR SR latch driven straight from the latch nodes loaded them unequally and gave an offset that followed the previous decision.
+   * - The vss switches of the DAC are sized to the resistance of the vrefp switches
+     - The comparator's common-mode kick otherwise turns into a differential error of over 1 LSB at codes near either end of the range.
+   * - Every bench runs with reltol 1e-4
+     - At the default 1e-3 the floating top plates drift by about 1 mV, half an LSB.
