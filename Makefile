@@ -35,7 +35,7 @@ decks:
 	$(PYTHON) scripts/gen_adc_decks.py
 
 # convert the 16 levels at the typical corner
-levels: setup rtl synth
+levels: setup rtl
 	signoff sim $(CONFIG) adc_levels --corner tt
 	@echo "codes of the 16 levels (level_v code):"
 	@cat $(LEVELS_RUN)/codes.txt

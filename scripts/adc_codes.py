@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """rimsar converter code errors"""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_metrics import (LSB_V, MeasurementError, code_errors_lsb,  # noqa: E402
                          fine_sweeps, max_error_offset_removed, missing_codes,
-                         read_table)
+                         read_table, run_folder)
 
 
 def report(run_dir):
@@ -33,9 +32,7 @@ def report(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not run_dir:
-        sys.exit("adc_codes: no run folder (SIGNOFF_DIR or an argument)")
+    run_dir = run_folder("adc_codes")
     try:
         lines, figures = report(run_dir)
     except MeasurementError as error:

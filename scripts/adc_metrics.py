@@ -1,6 +1,9 @@
 """rimsar converter measurements"""
 import math
+import os
 import statistics
+import sys
+from pathlib import Path
 
 BITS = 10
 CODES = 1 << BITS
@@ -146,6 +149,39 @@ def value_at(times, values, instant):
             weight = (instant - times[index - 1]) / span
             return values[index - 1] + weight * (values[index] - values[index - 1])
     return values[-1]
+
+
+def read_waves(path, names=None):
+    """Columns of an ngspice wrdata file with vector names, checked against names where given."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or (names is not None and lines[0] != names):
+        raise MeasurementError(f"{path}: header is not {' '.join(names or ['vector names'])}")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}:{number}: not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two time points")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def run_folder(script):
+    """Run folder of a post script, from SIGNOFF_DIR or the first argument; exits without one."""
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if not folder:
+        sys.exit(f"{script}: no run folder (SIGNOFF_DIR or an argument)")
+    return folder
 
 
 def _data_lines(path):

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """rimsar converter power shares"""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from adc_codes import report as code_report  # noqa: E402
-from adc_metrics import MeasurementError, power_shares_uw, read_named  # noqa: E402
+from adc_metrics import MeasurementError, power_shares_uw, read_named, run_folder  # noqa: E402
 
 SOURCES = ("vdda", "vddd", "vrefp", "vcm")
 
@@ -27,9 +26,7 @@ def shares(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not run_dir:
-        sys.exit("adc_power: no run folder (SIGNOFF_DIR or an argument)")
+    run_dir = run_folder("adc_power")
     try:
         lines, figures = code_report(run_dir)
         power = shares(run_dir)

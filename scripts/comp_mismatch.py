@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from adc_metrics import MeasurementError, value_at  # noqa: E402
+from adc_metrics import MeasurementError, read_waves, value_at  # noqa: E402
 
 RANGE_MV = 40.0
 STEPS = 12
@@ -70,28 +70,6 @@ def parse_figures(text, names):
             raise MeasurementError(f"{name} is not a finite number")
         values[name] = value
     return values
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path.name} was not written")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasurementError(f"{path.name} holds no waveform")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    for row in lines[1:]:
-        if len(row) != len(names):
-            raise MeasurementError(f"{path.name} has a row of {len(row)} fields, not {len(names)}")
-        try:
-            numbers = [float(field) for field in row]
-        except ValueError as error:
-            raise MeasurementError(f"{path.name}: {error}") from None
-        for name, number in zip(names, numbers):
-            columns[name].append(number)
-    return columns
 
 
 def crossing_time(times, values, level, start, rising=True, stop=None):
@@ -384,7 +362,7 @@ def main():
     finally:
         session.close()
 
-    wave = read_wrdata(wave_file)
+    wave = read_waves(wave_file)
     for name in ["time"] + nodes.split():
         if name not in wave:
             raise MeasurementError(f"{wave_file.name} lacks {name}")

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """rimsar DAC settling after the MSB and MSB-1 moves"""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from adc_metrics import LSB_V, MeasurementError  # noqa: E402
-from input_path import read_waves, value_at, worst  # noqa: E402
+from adc_metrics import LSB_V, MeasurementError, read_waves, run_folder, value_at  # noqa: E402
+from input_path import worst  # noqa: E402
 
 CYCLE_S = 62.5e-9
 SETTLE_S = 20e-9
@@ -39,9 +38,7 @@ def report(run_dir):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not run_dir:
-        sys.exit("dac_step: no run folder (SIGNOFF_DIR or an argument)")
+    run_dir = run_folder("dac_step")
     print(f"dac_step: reading the top plates in {run_dir}")
     try:
         figures = report(run_dir)

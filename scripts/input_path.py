@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """rimsar input path error when the top switch opens"""
-import math
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from adc_metrics import LSB_V, MeasurementError, value_at  # noqa: E402
+from adc_metrics import LSB_V, MeasurementError, read_waves, run_folder, value_at  # noqa: E402
 
 SAMPLE_S = 312.5e-9
 COPIES = 12
@@ -21,30 +19,6 @@ def copy_columns(copy):
         names += [f"v(xc{copy}.xdac.b{side}{bit})" for bit in BITS]
         names += [f"v(xc{copy}.bus{side})", f"v(xc{copy}.top{side})"]
     return names
-
-
-def read_waves(path, names):
-    """Columns of a wrdata file with vector names, checked against the expected names."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != names:
-        raise MeasurementError(f"{path}: header is not {' '.join(names)}")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}:{number}: not finite")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two time points")
-    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
 def across_caps(bottoms, bus, top):
@@ -89,9 +63,7 @@ def report(run_dir, copies=COPIES, instant=SAMPLE_S):
 
 
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not run_dir:
-        sys.exit("input_path: no run folder (SIGNOFF_DIR or an argument)")
+    run_dir = run_folder("input_path")
     print(f"input_path: reading {COPIES} copies in {run_dir}")
     try:
         lines, figures = report(run_dir)

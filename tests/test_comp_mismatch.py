@@ -145,7 +145,7 @@ def test_parse_figures_refuses_missing_or_garbled_values(text):
 def test_read_wrdata_reads_named_columns(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(q)\n 0 0\n 1e-9 1.5\n 2e-9 1.5\n")
-    columns = bench.read_wrdata(path)
+    columns = bench.read_waves(path)
     assert columns["v(q)"] == [0.0, 1.5, 1.5]
 
 
@@ -156,7 +156,7 @@ def test_read_wrdata_refuses_missing_or_garbled_files(tmp_path, content):
     if content is not None:
         path.write_text(content)
     with pytest.raises(bench.MeasurementError):
-        bench.read_wrdata(path)
+        bench.read_waves(path)
 
 
 # input fit
