@@ -1,9 +1,11 @@
 * rimsar comparator energy per comparison
+.include $ROOT/netlist/rimsar_comparator.spice
 
-* supplies, one source per share
-vpre vdda_pre 0 {vdd}
-vlat vdda_lat 0 {vdd}
+* supplies: the comparator, the clock gate and the reference drivers on their own
+vcmp vdda_cmp 0 {vdd}
 vcg vdda_cg 0 {vdd}
+vref vdda_ref 0 {vdd}
+vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * reference and top-plate switches
@@ -14,9 +16,9 @@ rtop top_s top_g 50
 vtopb topb_s 0 pwl(0 0 8n 0 8.2n {vdd})
 rtopb topb_s top_gb 50
 Xtop_np inp top_g vrefp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtop_pp inp top_gb vrefp vdda_pre sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtop_pp inp top_gb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xtop_nn inn top_g vrefp 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xtop_pn inn top_gb vrefp vdda_pre sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtop_pn inn top_gb vrefp vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input, 1 mV differential, each input the top plate of one DAC side
 vip_src vip_s 0 pwl(0 0.5 10n 0.5 10.2n 0.5005)
@@ -40,9 +42,21 @@ xdrv 0 0 0 cmp_en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk nc_s
 + nc_dn7_g nc_dn7_gb nc_dn6_g nc_dn6_gb nc_dn5_g nc_dn5_gb nc_dn4_g nc_dn4_gb nc_dn3_g
 + nc_dn3_gb nc_dn2_g nc_dn2_gb nc_dn1_g nc_dn1_gb cmp_clk cmp_clkb vdda_cg 0 rimsar_drivers
 
-* comparator, preamp and latch on their own supplies
-xpre inp inn dip din cmp_clk cmp_clkb vdda_pre 0 rimsar_preamp
-xlat dip din cmp_clkb q qb vdda_lat 0 rimsar_latch
+* reference drivers, clock gate idle
+* With cmp_en and clk low this copy draws only the block's leakage, which the post
+* script subtracts from the charge of the clocked copy to leave the clock gate's own.
+xdrv_ref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nr_smp_g
++ nr_smp_gb nr_top_g nr_top_gb nr_vc_g nr_vc_gb nr_bs9_g nr_bs9_gb nr_bs8_g nr_bs8_gb
++ nr_bs7_g nr_bs7_gb nr_bs6_g nr_bs6_gb nr_bs5_g nr_bs5_gb nr_bs4_g nr_bs4_gb nr_bs3_g
++ nr_bs3_gb nr_bs2_g nr_bs2_gb nr_bs1_g nr_bs1_gb nr_up9_g nr_up9_gb nr_up8_g nr_up8_gb
++ nr_up7_g nr_up7_gb nr_up6_g nr_up6_gb nr_up5_g nr_up5_gb nr_up4_g nr_up4_gb nr_up3_g
++ nr_up3_gb nr_up2_g nr_up2_gb nr_up1_g nr_up1_gb nr_dn9_g nr_dn9_gb nr_dn8_g nr_dn8_gb
++ nr_dn7_g nr_dn7_gb nr_dn6_g nr_dn6_gb nr_dn5_g nr_dn5_gb nr_dn4_g nr_dn4_gb nr_dn3_g
++ nr_dn3_gb nr_dn2_g nr_dn2_gb nr_dn1_g nr_dn1_gb nr_cmp_clk nr_cmp_clkb vdda_ref 0
++ rimsar_drivers
+
+* comparator on its own supply
+xcmp inp inn cmp_clk cmp_clkb q qb vdda_cmp 0 rimsar_comparator
 
 * SR outputs to the logic rail
 xinv_q q 0 0 vddd vddd q_l sky130_fd_sc_hd__inv_1
@@ -51,44 +65,22 @@ cw_q q 0 2f $ wire to the logic
 cw_qb qb 0 2f $ wire to the logic
 
 .control
-save v(vdda_pre) v(xpre.tail) i(vpre) i(vlat) i(vcg)
+save v(clk) v(xcmp.tail) i(vcmp) i(vcg) i(vref)
 tran 0.05n 400n
 
-* integrate the charge of each share over four comparisons
-meas tran q_pre integ i(vpre) from=135n to=385n
-meas tran q_lat integ i(vlat) from=135n to=385n
+* integrate each supply's charge over four comparisons
+meas tran q_cmp integ i(vcmp) from=135n to=385n
 meas tran q_cg integ i(vcg) from=135n to=385n
-let vsup = mean(v(vdda_pre))
-let preamp_fj = -q_pre*vsup/4*1e15
-let latch_fj = -q_lat*vsup/4*1e15
-let clock_fj = -q_cg*vsup/4*1e15
-let energy_fj = preamp_fj + latch_fj + clock_fj
+meas tran q_ref integ i(vref) from=135n to=385n
+echo "# name charge_c" > charges.txt
+echo "comparisons 4" >> charges.txt
+echo "comparator $&q_cmp" >> charges.txt
+echo "clock_gate $&q_cg" >> charges.txt
+echo "reference $&q_ref" >> charges.txt
 
-* sample the tail at each clock rising edge, largest distance from vss
-meas tran tail_1 find v(xpre.tail) at=82.6n
-meas tran tail_2 find v(xpre.tail) at=145.1n
-meas tran tail_3 find v(xpre.tail) at=207.6n
-meas tran tail_4 find v(xpre.tail) at=270.1n
-meas tran tail_5 find v(xpre.tail) at=332.6n
-let tail_max = abs(tail_1)
-if abs(tail_2) > tail_max
-  let tail_max = abs(tail_2)
-end
-if abs(tail_3) > tail_max
-  let tail_max = abs(tail_3)
-end
-if abs(tail_4) > tail_max
-  let tail_max = abs(tail_4)
-end
-if abs(tail_5) > tail_max
-  let tail_max = abs(tail_5)
-end
-let tail_reset_mv = tail_max*1e3
-
-echo "energy_fj = $&energy_fj"
-echo "preamp_fj = $&preamp_fj"
-echo "latch_fj = $&latch_fj"
-echo "clock_fj = $&clock_fj"
-echo "tail_reset_mv = $&tail_reset_mv"
+* write the clock and the tail for the reset check
+set wr_singlescale
+set wr_vecnames
+wrdata tail.txt v(clk) v(xcmp.tail)
 .endc
 .end

@@ -1,8 +1,10 @@
 * rimsar comparator input noise, frozen operating points
-* The noise figure is an estimate from .noise at frozen operating points, not a
-* transient noise run. The pair's noise current into the held outputs, with C_P from
-* an AC run at the same point, is integrated over the window as white noise, and the
-* output variance is referred to the input by the transient gain at the window's end.
+.include $ROOT/netlist/rimsar_comparator.spice
+
+* noise_mv is an estimate from .noise at frozen operating points, not a transient
+* noise run. The noise current into the held dip and din, with C_P from an AC run at the
+* same point, is integrated over the window as white noise, and the output variance is
+* referred to the input by the transient gain at the window's end.
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -43,41 +45,40 @@ xdrv 0 0 0 cmp_en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clk nc_s
 + nc_dn3_gb nc_dn2_g nc_dn2_gb nc_dn1_g nc_dn1_gb cmp_clk cmp_clkb vdda 0 rimsar_drivers
 
 * comparator for the transient
-xpre inp inn dip din cmp_clk cmp_clkb vdda 0 rimsar_preamp
-xlat dip din cmp_clkb q qb vdda 0 rimsar_latch
+xcmp inp inn cmp_clk cmp_clkb q qb vdda 0 rimsar_comparator
 xinv_q q 0 0 vddd vddd q_l sky130_fd_sc_hd__inv_1
 xinv_qb qb 0 0 vddd vddd qb_l sky130_fd_sc_hd__inv_1
 cw_q q 0 2f $ wire to the logic
 cw_qb qb 0 2f $ wire to the logic
 
-* frozen copy, every preamp node held at one instant of the transient
-* The latch copy is held in reset so that it loads the outputs as it does before it
-* fires. The senses turn the held outputs' currents into volts for .noise.
+* frozen copy, with dip, din and the tail held at one instant of the transient
+* clk and clkb are both high, so the tail switch conducts and the latch is held in reset,
+* loading dip and din as it does before it fires. The tail reset conducts too, into the
+* source that holds the tail. The senses turn the held nodes' currents into volts for .noise.
 vh_inp f_inp 0 dc 1.0 ac 1
 vh_inn f_inn 0 dc 1.0
 vh_clk f_clk 0 dc {vdd}
-xf_pre f_inp f_inn f_dip f_din f_clk 0 vdda 0 rimsar_preamp
-vh_tail xf_pre.tail 0 dc 0
-vh_dip f_dip 0 dc {vdd}
-vh_din f_din 0 dc {vdd}
-xf_lat f_dip f_din f_clk f_q f_qb vdda 0 rimsar_latch
+xf f_inp f_inn f_clk f_clk f_q f_qb vdda 0 rimsar_comparator
+vh_tail xf.tail 0 dc 0
+vh_dip xf.dip 0 dc {vdd}
+vh_din xf.din 0 dc {vdd}
 hs_p f_sp 0 vh_dip 1
 hs_n f_sn 0 vh_din 1
 
 .control
-save v(vdda) v(inp) v(inn) v(dip) v(din) v(xpre.tail) v(cmp_clk) v(xlat.lp)
+save v(vdda) v(inp) v(inn) v(xcmp.dip) v(xcmp.din) v(xcmp.tail) v(cmp_clk) v(xcmp.lp)
 tran 0.02n 50n
 
 * find the window, from the tail switch closing to the latch starting to fire
 let half = mean(v(vdda))/2
 let tenth = mean(v(vdda))/10
 meas tran t_start when v(cmp_clk)=$&half rise=1
-meas tran t_end when v(xlat.lp)=$&tenth rise=1
+meas tran t_end when v(xcmp.lp)=$&tenth rise=1
 let t_sense = t_start - 0.5e-9
 meas tran in_p find v(inp) at=$&t_sense
 meas tran in_n find v(inn) at=$&t_sense
-meas tran out_p find v(dip) at=$&t_end
-meas tran out_n find v(din) at=$&t_end
+meas tran out_p find v(xcmp.dip) at=$&t_end
+meas tran out_n find v(xcmp.din) at=$&t_end
 let window = t_end - t_start
 let gain = (out_n - out_p)/(in_p - in_n)
 let f_white = 1/window
@@ -96,9 +97,9 @@ while k < points
   let t_k = t_start + (k + 0.5)*slice
   meas tran h_inp find v(inp) at=$&t_k
   meas tran h_inn find v(inn) at=$&t_k
-  meas tran h_tail find v(xpre.tail) at=$&t_k
-  meas tran h_dip find v(dip) at=$&t_k
-  meas tran h_din find v(din) at=$&t_k
+  meas tran h_tail find v(xcmp.tail) at=$&t_k
+  meas tran h_dip find v(xcmp.dip) at=$&t_k
+  meas tran h_din find v(xcmp.din) at=$&t_k
   alter vh_inp dc = $&h_inp
   alter vh_inn dc = $&h_inn
   alter vh_tail dc = $&h_tail

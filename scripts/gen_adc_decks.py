@@ -42,11 +42,17 @@ def corner_levels():
 
     The steps span codes 508 to 515, because a dead bit 1 merges codes within each aligned group
     of four, and 510 to 513 straddle two such groups without holding either whole.
+    Codes 2 and 1021 put one top plate within a few LSB of 1.5 V, where the top switch leaks most.
+    A quarter LSB either side of the 24/25 and 999/1000 transitions, the last decision is made with
+    one array on vrefp and the other on vss, where the comparator's kick turns differential.
     """
     levels = [centre_v(code) for code in (60, 300, 620, 820, 960)]
     levels += [(offset / 4) * LSB_V for offset in range(-15, 16, 2)]
     for code in (256, 768):
         levels += [transition_v(code, offset) for offset in (-0.75, -0.25, 0.25, 0.75)]
+    levels += [centre_v(code) for code in (2, 1021)]
+    for code in (25, 1000):
+        levels += [transition_v(code, offset) for offset in (-0.25, 0.25)]
     return levels
 
 

@@ -1,4 +1,4 @@
-"""Tests of the comparator bench's measurement functions."""
+"""Comparator offset and decision time tests"""
 
 import sys
 from pathlib import Path
@@ -7,36 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 
+import comp_bench  # noqa: E402
 import comp_mismatch as bench  # noqa: E402
-
-
-# bisection
-def test_bisection_finds_a_known_offset():
-    offset = 3.217e-3
-    calls = []
-
-    def compare(level):
-        calls.append(level)
-        return level > offset
-
-    low, high = bench.bisect_offset(compare, -40e-3, 40e-3, 12)
-    print(f"bracket {low * 1e3:.4f} .. {high * 1e3:.4f} mV after {len(calls)} trials")
-    assert len(calls) == 12
-    assert low <= offset <= high
-    assert high - low == pytest.approx(80e-3 / 2 ** 12)
-
-
-def test_bisection_keeps_the_sign_of_a_negative_offset():
-    offset = -5.5e-3
-    low, high = bench.bisect_offset(lambda level: level > offset, -40e-3, 40e-3, 12)
-    assert low < 0 and high < 0
-    assert 0.5 * (low + high) == pytest.approx(offset, abs=0.02e-3)
-
-
-def test_bisection_with_an_inverted_comparator_misses_the_offset():
-    offset = 2e-3
-    low, high = bench.bisect_offset(lambda level: level < offset, -40e-3, 40e-3, 12)
-    assert not low <= offset <= high
 
 
 # crossings and interpolation
@@ -82,66 +54,97 @@ def test_worst_case_takes_the_longest_in_either_order():
         bench.worst_case([])
 
 
-def synthetic_timing(decisions_ns, vdd=1.5, vddd=1.62):
-    """A timing waveform with timed cycles that decide after the given delays."""
-    edges = [(bench.FIRST_EDGE_NS + cycle * bench.PERIOD_NS) * 1e-9 for cycle in range(len(decisions_ns))]
-    expected = [+1 if cycle % 2 == 0 else -1 for cycle in range(len(decisions_ns))]
-    stop = edges[-1] + bench.HIGH_NS * 1e-9
+def synthetic_timing(decision_ns, sign, previous, vdd=1.5, vddd=1.62, cycles=3):
+    """A timing waveform whose last cycle decides sign after decision_ns, with the SR
+    latch holding previous before it."""
+    edge = comp_bench.edge_s(cycles - 1)
+    stop = edge + bench.HIGH_NS * 1e-9
     times = ramp(0.0, stop, int(stop / 0.05e-9) + 1)
     wave = {"time": times}
-    for name in ("v(clk)", "v(q)", "v(qb)", "v(xcmp.dip)", "v(xcmp.din)", "v(xcmp.xlat.lp)",
-                 "v(xcmp.xlat.ln)"):
+    for name in bench.WAVES:
         wave[name] = []
     for time in times:
-        cycle = max(0, min(len(edges) - 1, int((time - edges[0] + 20e-9) // (bench.PERIOD_NS * 1e-9))))
-        since = time - edges[cycle]
+        since = time - edge
         high = 0 <= since < bench.HIGH_NS * 1e-9
+        fired = high and since >= decision_ns * 1e-9
+        state = sign if fired else previous
         wave["v(clk)"].append(vddd if high else 0.0)
-        fired = high and since >= decisions_ns[cycle] * 1e-9
-        sign = expected[cycle]
-        previous = expected[cycle - 1] if cycle else -sign
-        state = sign if since >= decisions_ns[cycle] * 1e-9 else previous
         wave["v(q)"].append(vdd if state > 0 else 0.0)
         wave["v(qb)"].append(0.0 if state > 0 else vdd)
-        wave["v(xcmp.xlat.lp)"].append(vdd if fired and sign > 0 else 0.0)
-        wave["v(xcmp.xlat.ln)"].append(vdd if fired and sign < 0 else 0.0)
+        wave["v(xcmp.lp)"].append(vdd if fired and sign > 0 else 0.0)
+        wave["v(xcmp.ln)"].append(vdd if fired and sign < 0 else 0.0)
         wave["v(xcmp.dip)"].append(1.0)
         wave["v(xcmp.din)"].append(1.1)
-    return wave, edges, expected
+        wave["v(inp)"].append(1.0)
+        wave["v(inn)"].append(1.0)
+    return wave, edge
 
 
-def test_decision_cases_time_each_cycle_from_the_clock_edge():
-    wave, edges, expected = synthetic_timing([4.0, 9.0])
-    cases = bench.decision_cases(wave, edges, expected, 1.5, 1.62)
-    found = [case["decision_s"] * 1e9 for case in cases]
-    print("decisions", [f"{value:.2f}" for value in found])
-    assert found == [pytest.approx(4.0, abs=0.1), pytest.approx(9.0, abs=0.1)]
-    assert bench.worst_case(cases)["cycle"] == 1
-    assert cases[0]["cm_v"] == pytest.approx(1.05)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_toggled_decision_is_timed_at_the_sr_output(sign):
+    wave, edge = synthetic_timing(9.0, sign, -sign)
+    case = bench.decision_case(wave, edge, sign, 1.5, 1.62)
+    print(case)
+    assert case["correct"] and case["toggled"]
+    assert case["decision_s"] * 1e9 == pytest.approx(9.0, abs=0.1)
+    assert case["cm_v"] == pytest.approx(1.05)
 
 
-def test_decision_cases_mark_a_wrong_decision():
-    wave, edges, expected = synthetic_timing([4.0, 5.0])
-    flipped = [-sign for sign in expected]
-    cases = bench.decision_cases(wave, edges, flipped, 1.5, 1.62)
-    assert not any(case["correct"] for case in cases)
-    assert bench.worst_case(cases)["decision_s"] == pytest.approx(bench.HIGH_NS * 1e-9)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_a_held_decision_is_timed_at_its_own_latch_node(sign):
+    wave, edge = synthetic_timing(4.0, sign, sign)
+    case = bench.decision_case(wave, edge, sign, 1.5, 1.62)
+    assert case["correct"] and not case["toggled"]
+    assert case["decision_s"] * 1e9 == pytest.approx(4.0, abs=0.1)
+    other = "v(xcmp.ln)" if sign > 0 else "v(xcmp.lp)"
+    wave[other] = wave["v(xcmp.lp)" if sign > 0 else "v(xcmp.ln)"]
+    wave["v(xcmp.lp)" if sign > 0 else "v(xcmp.ln)"] = [0.0] * len(wave["time"])
+    assert not bench.decision_case(wave, edge, sign, 1.5, 1.62)["correct"]
 
 
-# ngspice output
-def test_parse_figures_reads_measure_lines():
-    text = "trial_p              =  1.000123e+00\nnoise\ntrial_q = 1.5\n"
-    values = bench.parse_figures(text, ["trial_p", "trial_q"])
-    assert values == {"trial_p": pytest.approx(1.000123), "trial_q": 1.5}
+def test_a_wrong_decision_takes_the_whole_high_phase():
+    wave, edge = synthetic_timing(5.0, -1, +1)
+    case = bench.decision_case(wave, edge, +1, 1.5, 1.62)
+    assert not case["correct"]
+    assert case["decision_s"] == pytest.approx(bench.HIGH_NS * 1e-9)
 
 
-@pytest.mark.parametrize("text", ["", "trial_p = \n", "trial_p = nan\n", "trial_p = 1.0e+0x\n",
-                                  "meas trial_p failed!\n"])
-def test_parse_figures_refuses_missing_or_garbled_values(text):
+def test_an_unfinished_decision_takes_the_whole_high_phase():
+    wave, edge = synthetic_timing(40.0, +1, -1)
+    case = bench.decision_case(wave, edge, +1, 1.5, 1.62)
+    assert not case["correct"]
+    assert case["decision_s"] == pytest.approx(bench.HIGH_NS * 1e-9)
+
+
+def test_a_missing_clock_edge_fails():
+    wave, edge = synthetic_timing(5.0, +1, -1)
     with pytest.raises(bench.MeasurementError):
-        bench.parse_figures(text, ["trial_p"])
+        bench.decision_case(wave, edge - 5e-9, +1, 1.5, 1.62)
 
 
+# summary of the six decisions
+def test_summary_takes_the_worst_in_either_order_and_counts_the_wrong():
+    fast = {"decision_s": 6e-9, "cm_v": 0.62, "correct": True}
+    slow = {"decision_s": 9e-9, "cm_v": 0.70, "correct": True}
+    wrong = {"decision_s": bench.HIGH_NS * 1e-9, "cm_v": float("nan"), "correct": False}
+    for cases in ([fast, slow], [slow, fast]):
+        figures = bench.summary(cases)
+        assert figures["decision_ns"] == pytest.approx(9.0)
+        assert figures["preamp_cm_v"] == pytest.approx(0.70)
+        assert figures["wrong_decisions"] == 0
+    figures = bench.summary([fast, wrong, slow])
+    assert figures["decision_ns"] == pytest.approx(bench.HIGH_NS)
+    assert figures["wrong_decisions"] == 1
+    assert figures["preamp_cm_v"] == pytest.approx(0.70)
+
+
+def test_six_decisions_cover_every_history_and_polarity():
+    assert len(bench.TIMED) == 6
+    assert {history for history, _ in bench.TIMED} == set(bench.HISTORIES)
+    assert sorted(sign for _, sign in bench.TIMED) == [-1, -1, -1, 1, 1, 1]
+
+
+# wave files
 def test_read_wrdata_reads_named_columns(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(q)\n 0 0\n 1e-9 1.5\n 2e-9 1.5\n")
@@ -167,3 +170,10 @@ def test_fit_line_recovers_the_attenuation():
     assert intercept == pytest.approx(-2e-5)
     with pytest.raises(bench.MeasurementError):
         bench.fit_line([(0.01, 0.01), (0.01, 0.011)])
+
+
+def test_input_shift_is_the_spread_of_the_intercepts_in_either_order():
+    assert bench.input_shift({"positive": 1e-5, "idle": -2e-5, "negative": 3.3e-4}) == pytest.approx(3.5e-4)
+    assert bench.input_shift({"negative": 3.3e-4, "idle": -2e-5, "positive": 1e-5}) == pytest.approx(3.5e-4)
+    with pytest.raises(bench.MeasurementError):
+        bench.input_shift({})

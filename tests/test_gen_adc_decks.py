@@ -27,6 +27,23 @@ def test_corner_levels_hold_every_code_of_508_to_515_twice():
         assert codes.count(code) == 2
 
 
+def test_corner_levels_reach_within_a_few_lsb_of_both_ends():
+    codes = [ideal_code(level) for level in gen.corner_levels()]
+    assert min(codes) <= 3
+    assert max(codes) >= 1020
+    inputs = [gen.COMMON_V + sign * level / 2 for level in gen.corner_levels() for sign in (1, -1)]
+    assert min(inputs) < 0.005 and max(inputs) > 0.995
+
+
+def test_corner_levels_straddle_one_transition_near_each_end_by_a_quarter_lsb():
+    levels = gen.corner_levels()
+    for upper in (25, 1000):
+        transition = (upper - 512) * LSB_V
+        near = sorted(level for level in levels if abs(level - transition) < LSB_V)
+        assert near == pytest.approx([transition - 0.25 * LSB_V, transition + 0.25 * LSB_V], abs=1e-9)
+        assert [ideal_code(level) for level in near] == [upper - 1, upper]
+
+
 def test_corner_levels_put_one_input_in_the_dead_zone_of_regular_switches():
     inputs = [gen.COMMON_V + sign * level / 2 for level in gen.corner_levels() for sign in (1, -1)]
     assert any(0.65 <= value <= 0.95 for value in inputs)

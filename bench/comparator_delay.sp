@@ -1,0 +1,43 @@
+* rimsar comparator clock to output
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* top plates around the reset level, 2 mV apart, the sign changing each cycle
+vip_src vip_s 0 pwl(0 1.001 40n 1.001 42n 0.999)
+rinp vip_s inp_b 100
+Xdac_p inp inp_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
+rinp_dc inp_b inp 1g
+vin_src vin_s 0 pwl(0 0.999 40n 0.999 42n 1.001)
+rinn vin_s inn_b 100
+Xdac_n inn inn_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
+rinn_dc inn_b inn 1g
+
+* comparator clocks on the analog rail
+vclk clk_s 0 pulse(0 {vdd} 10n 0.2n 0.2n 31.05n 62.5n)
+rclk clk_s clk 50
+vclkb clkb_s 0 pulse({vdd} 0 10n 0.2n 0.2n 31.05n 62.5n)
+rclkb clkb_s clkb 50
+
+xcmp inp inn clk clkb q qb vdda 0 rimsar_comparator
+
+* SR outputs to the logic rail
+xinv_q q 0 0 vddd vddd q_l sky130_fd_sc_hd__inv_1
+xinv_qb qb 0 0 vddd vddd qb_l sky130_fd_sc_hd__inv_1
+cw_q q 0 2f
+cw_qb qb 0 2f
+
+.control
+save v(clk) v(q) v(qb) v(vdda)
+tran 0.01n 105n
+
+* the second comparison turns q from high to low
+meas tran supply find v(vdda) at=1n
+let half = supply / 2
+meas tran q_first find v(q) at=40n
+meas tran clk_rise when v(clk)=half rise=2
+meas tran q_fall when v(q)=half fall=1 from=70n
+let delay_ns = (q_fall - clk_rise) * 1e9
+echo "q_first = $&q_first"
+echo "delay_ns = $&delay_ns"
+.endc
+.end
