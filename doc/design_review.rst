@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation. The first review found R1 to R10, and the plan was fixed before any circuit was drawn. The second review gave the cases C1 to C4, which were checked against the first-cut circuits. The test column names the bench or row that covers each case, or says "pending" where that part is not built yet.
+The plan was reviewed twice before design work, by reading and hand calculation. The first review found R1 to R10, and the plan was fixed before any circuit was drawn. The second review gave the cases C1 to C4, which were checked against the first-cut circuits. The first cut was then read from its waveforms and from each block's shortest bench at the crossings of the operating ranges (D1 to D9), and the plan for drawing the comparator was read by hand calculation (P1 to P8; P5 to P7 concern the model, which is not built yet). The test column names the bench or row that covers each case, or says "pending" where that part is not built yet or its row is not met.
 
 Findings
 --------
@@ -64,7 +64,7 @@ Findings
      - The corners never put vddd 0.48 V above vdda, nor passives against transistors
      - minor
      - The crossings are run once outside CI before the corners count as closed
-     - pending (key crossings)
+     - doc/crossings.md
    * - C1
      - ss_cold: the error that matters is the voltage across the capacitors, behind the bit and top switches, not the bus voltage
      - serious
@@ -78,13 +78,83 @@ Findings
    * - C3
      - The preamp and latch drawn as separate cells leave the dip and din routes in no netlist
      - serious
-     - rimsar_comparator is to be drawn as a third cell that places both blocks and routes dip, din and the clocks, with DRC, LVS and its extracted netlist in every comparator and converter bench
-     - pending (keys comparator_layout and comparator_extracted)
+     - rimsar_comparator is drawn as a third cell that places both blocks and routes dip, din and the clocks, with DRC, LVS and its extracted netlist in every comparator and converter bench
+     - signoff/rimsar_comparator.toml (DRC, LVS, comparator_delay_time); every comparator and converter bench of signoff/rimsar.toml
    * - C4
      - ss_cold: a 0.5 V comparison leaves the pair's common source high, which weakens the next, critical decision
      - serious
      - comp_mismatch precedes each timed decision with 0.5 V comparisons of both polarities; adc_corners adds levels at 0.25 and 0.75 LSB on each side of the 255/256 and 767/768 transitions
      - comp_mismatch at ss_cold (row decision_time); adc_corners at every corner
+   * - D1
+     - ff, 85 C, vdda 1.5 V: the top plate near 1.5 V droops through its lvt PMOS switch, 5 LSB of code error at full scale
+     - serious
+     - A fourth locked corner, ff_hot_1v5. The top switches are a regular-Vt PMOS beside an lvt NMOS, and the vrefp switches' well is on vrefp. adc_corners has codes 2 and 1021, within a few LSB of either end
+     - corner_levels_error and missing_codes at ff_hot_1v5 (adc_corners)
+   * - D2
+     - The preamp's common source, its drains and the latch's PMOS sources float between comparisons and keep the previous decision
+     - serious
+     - Xm15 equalises xp and xn (lvt, since the drawn drains carry 8 fF each), Xm14 shorts sp and sn, and the latch nodes drive isolating inverters
+     - comp_memory at every corner (rows memory_shift at 0.1 mV and systematic_offset at 0.5 mV); pending where not met
+   * - D3
+     - ss_cold: the first decision after six idle cycles, the slowest, is never timed
+     - serious
+     - comp_mismatch times it in both polarities on every sample, against the offset bisected after one fixed history
+     - decision_time at ss_cold, 40 samples
+   * - D4
+     - Codes near either end: the comparator's kick reverses the input for up to 0.1 ns
+     - serious
+     - vrefp switch wells on vrefp and vss switches resized; adc_corners has levels a quarter LSB either side of a transition near each end
+     - comp_kick at every corner (row kick, 0.25 LSB); pending, not met
+   * - D5
+     - tt: 148.2 fJ against 150 fJ before any route is drawn
+     - serious
+     - Decision cut, minimum clock gate, estimated wire loads on every routed net
+     - energy on the extracted comparator (comp_energy); pending, not met
+   * - D6
+     - comp_energy booked the drivers' leakage as clock-gate energy, 345 of 380 fJ at ff_hot
+     - minor
+     - An idle copy of the drivers draws only the leakage, which the post script subtracts and prints as leakage_fj
+     - comp_energy prints leakage_fj
+   * - D7
+     - ss_cold: cmp_clk and cmp_clkb overlap for 0.07 to 0.09 ns
+     - minor
+     - None; the energy figure carries its cost
+     - comp_energy
+   * - D8
+     - The bit under test floats during its own comparison
+     - minor
+     - None now; the model's capacitor mismatch is to show whether it grows
+     - pending (key model)
+   * - D9
+     - Noise rises above 0.5 mV at 85 C
+     - minor
+     - None to the rows; the row is set at tt
+     - doc/crossings.md (tt_hot)
+   * - P1
+     - The schematic did not predict the extracted energy and drop
+     - serious
+     - Estimated wire loads before drawing; the preamp's own row holds its drop at ss_cold 0.2 V beyond the latch inputs' threshold
+     - preamp_drop_margin (signoff/rimsar_preamp.toml); energy on the extracted comparator, pending
+   * - P2
+     - The comparator benches could not run on the drawn comparator
+     - serious
+     - rimsar_comparator labels dip, din, the tail and the latch nodes in its top cell; every bench works on the comparator leaf
+     - every comparator bench of signoff/rimsar.toml runs on the extracted rimsar_comparator
+   * - P3
+     - A 0.5 mV memory budget uses up the decision-time overdrive
+     - serious
+     - Memory budget of 0.1 mV; comp_mismatch bisects after one history and times the others against it
+     - memory_shift at every corner; decision_time
+   * - P4
+     - No row sees a symmetry slip in the layout
+     - serious
+     - comp_memory prints the nominal threshold; a project row holds the systematic offset to 0.5 mV
+     - systematic_offset; planted fault tests/faults/dip_jog.patch
+   * - P8
+     - Analog configurations would copy the corners by hand
+     - minor
+     - The corners are a locked file of their own, signoff/rimsar.corners.toml, included by the limits file and each cell's configuration
+     - signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml include it
 
 Departures from the plan
 ------------------------

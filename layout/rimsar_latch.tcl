@@ -26,7 +26,7 @@ proc build {here} {
 
     # m3 risers: net and x; the preamp above takes dip, din, lpb, lnb and clkb at these x
     set risers {
-        {clkb 0} {lp 0.9} {ln -0.9} {dip -4.05} {din 4.05}
+        {clkb 0} {lp -0.9} {ln 0.9} {dip -4.05} {din 4.05}
         {lpb 5.0} {lnb -5.0} {q 6.9} {qb -6.9}
     }
     set top_exits {dip din lpb lnb clkb}
@@ -68,9 +68,9 @@ proc build {here} {
     puts "middle channel: [expr {round($used)}] of $middle_tracks tracks"
     if {$used > $middle_tracks} {error "middle channel needs [expr {round($used)}] tracks"}
     set top_base [expr {[dict get $pmos outer] + 0.6}]
-    set top [rimsar::route_channel top $top_base 1 $risers {lp ln}]
+    set top [rimsar::route_channel top $top_base 1 $risers {q lp ln qb}]
     set bottom_base [expr {[dict get $nmos outer] - 0.6}]
-    set bottom [rimsar::route_channel bottom $bottom_base -1 $risers {lp ln}]
+    set bottom [rimsar::route_channel bottom $bottom_base -1 $risers {q lp ln qb}]
 
     # cell edges
     set top_edge [expr {[lindex [lsort -real [dict values $top]] end] + 0.5}]

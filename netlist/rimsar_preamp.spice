@@ -17,10 +17,10 @@ Xk2n yn lpb xn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218
 * drain equaliser
 * xp and xn recharge through the cut devices below threshold, so without this switch
 * they kept the previous decision (1.21 V against 1.53 V) and moved the threshold by mV.
-Xm15 xp clk xn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; PMOS conducts at their high reset level
+Xm15 xp clk xn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt: a regular PMOS at 1.0 V from a 1.5 V rail left 1.5 mV of memory on the drawn comparator at ss_cold; minimum width, since its overlap kicks xp and xn up at the clock edge
 
 * tail switch and tail capacitor
-Xm3a cs clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, limits the starting current
+Xm3a cs clk tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, limits the starting current; a 2 um switch slowed the kick but left decisions unsettled on the drawn comparator
 Xm3b tail clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, empties the tail in under 1 ns
 Xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF; sets the decision at ss_cold near 9 ns, and each fF costs about 1.3 fJ at tt
 
@@ -29,6 +29,6 @@ Xm4 dip clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 Xm5 din clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light clock load
 
 * load capacitance
-Xcpp dip vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5 fF; with the devices and routes C_P near 11 fF for 0.4 mV noise
-Xcpn din vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5 fF; with the devices and routes C_P near 11 fF for 0.4 mV noise
+Xcpp dip vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.8 fF; with the wider latch gates and the routes C_P near 11 fF for 0.4 mV noise
+Xcpn din vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.8 fF; with the wider latch gates and the routes C_P near 11 fF for 0.4 mV noise
 .ends rimsar_preamp

@@ -188,6 +188,15 @@ def table_rows(crossing, bench, result, rows):
     return lines
 
 
+COMPARATOR = "rimsar_comparator"
+
+
+def schematic_cells(line):
+    """Cells that signoff's closing line says it simulated as schematics."""
+    found = re.search(r"Schematic of ([^;]*);", line)
+    return {name.strip() for name in found.group(1).split(",")} if found else set()
+
+
 def run_one(crossing, bench, config_path):
     """One signoff sim run at one crossing; a crash or an unread summary is a failure."""
     out = FOLDER / "runs" / f"{crossing}.{bench}"
@@ -200,7 +209,7 @@ def run_one(crossing, bench, config_path):
     summary = [line for line in lines if line.startswith(f"{bench} {crossing}: ")]
     netlist = next((line for line in lines if line.startswith("Not a sign-off.")), "")
     result = {"command": shlex.join(command), "figures": {}, "fault": None,
-              "schematic": "Schematic of" in netlist}
+              "schematic": COMPARATOR in schematic_cells(netlist)}
     if len(summary) != 1:
         tail = " | ".join(line for line in (done.stdout + done.stderr).splitlines()[-3:])
         result["fault"] = f"signoff exited with {done.returncode}: {tail}"
@@ -237,9 +246,14 @@ def report(corners, results, command, rows):
             table.append("| " + " | ".join(cell.replace("|", r"\|") for cell in line) + " |")
     ran = [corner for corner in corners if corner["name"] in {key[0] for key in results}]
     clean = [result["schematic"] for result in results.values() if not result["fault"]]
-    source = ("the schematic of the cells that signoff/rimsar.toml lists" if clean and all(clean)
-              else "the netlists that signoff/rimsar.toml configures, extracted where a cell "
-              "has a layout")
+    if clean and all(clean):
+        source = "the schematic of the cells that signoff/rimsar.toml lists"
+    elif clean and not any(clean):
+        source = ("the extracted layout of rimsar_comparator and the schematics of the other "
+                  "cells that signoff/rimsar.toml lists")
+    else:
+        source = ("the netlists that signoff/rimsar.toml configures, extracted where a cell "
+                  "has a layout")
     text = [
         "# Crossing runs",
         "",

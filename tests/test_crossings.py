@@ -166,5 +166,11 @@ def test_a_clean_run_gives_its_figures(tmp_path, monkeypatch):
 
     monkeypatch.setattr(crossings.subprocess, "run", runs)
     result = crossings.run_one("tt_hot", "comp_energy", tmp_path / "crossings.toml")
-    assert result["fault"] is None and result["schematic"]
+    assert result["fault"] is None and not result["schematic"]
     assert result["figures"]["energy_fj"] == (171.1, 171.1)
+
+
+def test_the_comparator_is_told_apart_from_the_other_schematics():
+    line = "Not a sign-off. Schematic of rimsar_drivers, rimsar_comparator, inv_1; runs in build"
+    assert crossings.schematic_cells(line) == {"rimsar_drivers", "rimsar_comparator", "inv_1"}
+    assert crossings.schematic_cells("Not a sign-off. runs in build") == set()

@@ -13,23 +13,41 @@ rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 (sky130A, s
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire loads), from the run of `signoff run signoff/rimsar.toml` that `make test` makes, at the bench and corners named in the row. Its table is left in build/signoff/rimsar/spec/table.md. Nothing is drawn or extracted yet, so no row is met on an extracted layout, and the rows that the specification sets on the extracted comparator are met on the schematic only.
+The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC, drivers and logic are transistor netlists with junction areas and estimated wire loads. The Source column says which a figure comes from. The converter figures come from one run of `signoff run -j 6 signoff/rimsar.toml` (the run that `make test` makes, with its table left in build/signoff/rimsar/spec/table.md); the cell rows come from `signoff run -j 1 signoff/rimsar_preamp.toml` and its two siblings. Both were made on 2026-12-25 from the sources of this commit.
 
-| Row | Limit | Result | Corners | Bench |
-|---|---|---|---|---|
-| levels_error: 16 DC levels, code error with offset removed | at most 1 LSB | 0.00002 LSB (all 16 codes ideal) | tt | adc_levels |
-| corner_levels_error: 29 levels, code error with offset removed | at most 1 LSB | 0.25 LSB at each corner (every code ideal; the half-LSB levels sit 0.25 LSB from a code centre) | tt, ss_cold, ff_hot | adc_corners |
-| missing_codes: codes missing in the half-LSB sweeps | 0 | 0 at each corner | tt, ss_cold, ff_hot | adc_corners |
-| power at 1 MS/s, logic as kit transistors | at most 100 uW | 31.0 uW (vdda 5.5, vddd 23.8, vrefp 1.75, vcm 0.03) | tt | adc_power |
-| power_codes: code error of the power run, offset removed | at most 1 LSB | 1 LSB (one of 4 codes is 1 high) | tt | adc_power |
-| decision_time, 0.5 mV past each sample's offset | at most 15 ns | 12.35 ns worst of 40 samples | ss_cold | comp_mismatch |
-| offset_sigma | at most 8 mV (stretch 4 mV) | 2.85 mV, 40 samples (-5.75 to 6.80 mV) | ss_cold | comp_mismatch |
-| input_noise, estimate from .noise at frozen operating points | at most 0.5 mV rms | 0.454 mV rms | tt | comp_noise |
-| energy per comparison, 1 mV input | at most 150 fJ (stretch 80 fJ) | 148.2 fJ (preamp 69.6, latch and SR 46.1, clock gate 32.5); stretch not met | tt | comp_energy |
-| input_error: voltage across the capacitors when the top switch opens | at most 0.25 LSB | 0.0002 LSB worst | tt, ss_cold, ff_hot | input_path |
-| dac_error: top plate 20 ns after the MSB and MSB-1 moves | at most 0.25 LSB | 0.0031 LSB worst | tt, ss_cold, ff_hot | dac_step |
+| Row | Limit | Result | Source | Corners | Bench |
+|---|---|---|---|---|---|
+| levels_error: 16 DC levels, code error with offset removed | at most 1 LSB | 0.00002 LSB | extracted comparator | tt | adc_levels |
+| corner_levels_error: code error with offset removed | at most 1 LSB | 0.5 to 0.75 LSB | extracted comparator | tt, ss_cold, ff_hot, ff_hot_1v5 | adc_corners |
+| missing_codes: codes missing in the half-LSB sweeps | 0 | 0 at each corner | extracted comparator | all four | adc_corners |
+| power at 1 MS/s, logic as kit transistors | at most 100 uW | 32.3 uW | extracted comparator | tt | adc_power |
+| power_codes: code error of the power run | at most 1 LSB | 0 LSB | extracted comparator | tt | adc_power |
+| decision_time, 0.5 mV past each sample's offset | at most 15 ns | **missed**: 14.7 to 17.8 ns on 36 of 40 samples, 4 wrong or undecided | extracted | ss_cold | comp_mismatch |
+| offset_sigma | at most 8 mV (stretch 4 mV) | 3.34 mV, 40 samples | extracted | ss_cold | comp_mismatch |
+| input_noise, estimate from .noise at frozen operating points | at most 0.5 mV rms | 0.389 mV rms | extracted | tt | comp_noise |
+| energy per comparison, 1 mV input | at most 150 fJ (stretch 80 fJ) | **missed**: 233.6 fJ (comparator 162.3, clock gate 71.4) | extracted | tt | comp_energy |
+| kick: differential top-plate disturbance | at most 0.25 LSB | **missed**: 0.19 (ss_cold) to 0.55 LSB (tt) | extracted comparator | all four | comp_kick |
+| memory_shift: threshold after idle cycles against after a comparison | at most 0.1 mV | **missed**: 0.21 (ss_cold) to 0.44 mV (ff_hot) | extracted | all four | comp_memory |
+| systematic_offset | at most 0.5 mV | 0.22 to 0.34 mV | extracted | all four | comp_memory |
+| input_error: voltage across the capacitors when the top switch opens | at most 0.25 LSB | 0.012 LSB worst | schematic | all four | input_path |
+| dac_error: top plate 20 ns after the MSB and MSB-1 moves | at most 0.25 LSB | 0.045 LSB worst | schematic | all four | dac_step |
+| preamp_drop_margin: drop at ss_cold beyond the latch inputs' threshold | at least 0.2 V | 0.484 V | extracted preamp | ss_cold | preamp_drop |
+| latch_decision_time | at most 8 ns | 7.69 ns | extracted latch | ss_cold | latch_decision |
+| comparator_delay_time | at most 15 ns | 8.32 ns | extracted comparator | ss_cold | comparator_delay |
 
-Rows not yet met, and parts not yet built, are listed in signoff/pending, which CI prints.
+The missed rows, the crossings that missed a row (doc/crossings.md), and the parts not yet built are listed in signoff/pending, which CI prints. doc/failures.rst records the attempts made on each missed row.
+
+## Layout
+
+| Cell | Size | Contents |
+|---|---|---|
+| rimsar_preamp | 13.0 x 19.4 um | Input pair as a two-row common centroid (A A B B over B B A A, four fingers each, dummies at the row ends), tail and load capacitors on MIM above it |
+| rimsar_latch | 18.0 x 15.1 um | One PMOS and one NMOS row with m2 channels between and beside them |
+| rimsar_comparator | 18.6 x 35.1 um | The preamp above the latch, with dip, din, clkb and the supplies between them; dip, din, tail, lp, ln, lpb and lnb are labelled in the top cell |
+
+![Comparator layout](doc/plots/comparator_layout.png)
+
+`make layout` draws the three cells from layout/*.tcl with Magic and the kit's device generators into build/layout; `make plots` redraws doc/plots/comparator_layout.png with scripts/plot_layout.py. No GDS, Magic file or extracted netlist is committed.
 
 ## Ports
 
@@ -65,18 +83,19 @@ make          # set up, build the logic, convert the 16 levels at tt and print t
 make test     # set up, build, run the pytest tests, then signoff run signoff/rimsar.toml
 ```
 
-`make` takes about 4 minutes and `make test` about 21 minutes on 8 cores, of which adc_power takes 15. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`.
+`make` takes about 4 minutes and `make test` about 30 minutes on 8 cores, of which adc_power takes 15 and the 40 mismatch samples most of the rest. `make test` also signs off the three drawn cells, each with its own configuration (signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml), beside the converter. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`. `make crossings` runs each block's shortest bench at the crossings of the operating ranges, outside CI, and writes doc/crossings.md.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlist/ | One subcircuit a file: rimsar_sampler, rimsar_dac, rimsar_preamp, rimsar_latch, rimsar_drivers, and the parents rimsar_comparator and rimsar_analog |
+| layout/ | Magic Tcl scripts that draw rimsar_preamp, rimsar_latch and rimsar_comparator, and their shared helpers |
 | rtl/ | rimsar_sar (SAR register and sequencer) and its d_cosim wrapper |
 | bench/ | ngspice decks, one a bench |
 | scripts/ | Measurements, synthesis, the gate-netlist writer and the generators of the drivers and converter decks |
-| signoff/ | rimsar.toml, the copy of the specification's limits, and pending |
+| signoff/ | rimsar.toml, one configuration for each drawn cell, the copies of the specification's limits and corners, and pending |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | Design review and design failures |
+| doc/ | Design review, design failures, the crossing runs, and plots |
 
 rimsar_drivers and the three converter decks are generated by scripts/gen_drivers.py and scripts/gen_adc_decks.py. The synthesised logic and its SPICE netlist are built under build/ and never committed.
