@@ -14,12 +14,6 @@ rclkb clkb_s clkb 50
 
 xlat dip din clkb q qb lp ln lpb lnb vdda 0 rimsar_latch
 
-* decision cut gates of the preamp on lpb and lnb
-Xcut_p1 0 lpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcut_p2 0 lpb 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcut_n1 0 lnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcut_n2 0 lnb 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * SR outputs to the logic rail
 xinv_q q 0 0 vddd vddd q_l sky130_fd_sc_hd__inv_1
 xinv_qb qb 0 0 vddd vddd qb_l sky130_fd_sc_hd__inv_1

@@ -16,21 +16,16 @@ rclk clk_s clk 50
 vclkb clkb_s 0 pulse({vdd} 0 10n 0.2n 0.2n 31.05n 62.5n)
 rclkb clkb_s clkb 50
 
-* decision cut held open
-vcut cut_s 0 {vdd}
-rlpb cut_s lpb 50
-rlnb cut_s lnb 50
-
-xpre inp inn dip din tail clk clkb lpb lnb vdda 0 rimsar_preamp
+xpre inp inn dip din tail clk clkb vdda 0 rimsar_preamp
 
 * the latch's input devices as the load
-Xload_p vdda dip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xload_n vdda din vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xload_p vdda dip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xload_n vdda din vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold reference: a latch input device, source and body at vdda, drain at vdda/2
 vref_g ref_g 0 {vdd - 0.45}
 vref_d ref_d 0 {vdd / 2}
-Xref ref_d ref_g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref ref_d ref_g vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 save v(dip) v(din) v(vdda) @m.xref.msky130_fd_pr__pfet_01v8_lvt[vth]

@@ -93,8 +93,8 @@ Findings
    * - D2
      - The preamp's common source, its drains and the latch's PMOS sources float between comparisons and keep the previous decision
      - serious
-     - Xm15 equalises xp and xn (lvt, since the drawn drains carry 8 fF each), Xm14 shorts sp and sn, and the latch nodes drive isolating inverters
-     - comp_memory at every corner (rows memory_shift at 0.1 mV and systematic_offset at 0.5 mV); pending where not met
+     - The pair's drains are dip and din, precharged in every reset phase (a decision cut between them left drains whose level followed the history), Xm14 shorts sp and sn, and the latch nodes drive isolating inverters
+     - comp_memory at every corner (rows memory_shift at 0.1 mV and systematic_offset at 0.5 mV)
    * - D3
      - ss_cold: the first decision after six idle cycles, the slowest, is never timed
      - serious
@@ -108,7 +108,7 @@ Findings
    * - D5
      - tt: 148.2 fJ against 150 fJ before any route is drawn
      - serious
-     - Decision cut, minimum clock gate, estimated wire loads on every routed net
+     - Minimum clock gate and estimated wire loads on every routed net; a decision cut tried and removed for the memory
      - energy on the extracted comparator (comp_energy); pending, not met
    * - D6
      - comp_energy booked the drivers' leakage as clock-gate energy, 345 of 380 fJ at ff_hot
@@ -169,8 +169,10 @@ Departures from the plan
      - The Icarus shim of d_cosim passes at most 32 bits a port. ngspice keeps the port order, so the decks still list the 42 outputs as one bracket.
    * - The half-LSB sweep spans codes 508 to 515, not 510 to 513
      - With bit 1 dead, a sweep across 510 to 513 sees only codes 511 and 512 and counts no gap (R5).
-   * - C_TAIL / C_P is about 3, not 3.5
-     - 66 fF against 22 fF gives a 0.7 V drop at ss_cold, which turns the lvt latch inputs fully on while the pair stays saturated, and keeps the preamp's energy near 70 fJ.
+   * - rimsar_preamp has a port for the tail, and rimsar_latch ports for lp, ln, lpb and lnb
+     - The comparator cell labels these nets in its top cell, so that the benches can probe them under a layout fault, and LVS of the drawn cells needs them as ports.
+   * - C_TAIL is 56 fF against a drawn C_P near 17 fF
+     - The drawn drains, latch gates and routes set C_P, and the tail capacitor was sized on the extracted comparator for a decision within 15 ns at ss_cold on every mismatch sample.
    * - The latch's SR stage is two NAND gates behind two isolating inverters
      - A NOR SR latch driven straight from the latch nodes loaded them unequally and gave an offset that followed the previous decision.
    * - The vss switches of the DAC are sized to the resistance of the vrefp switches

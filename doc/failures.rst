@@ -28,24 +28,30 @@ Regular cross-coupled PMOS at ss_cold
    With pfet_01v8 in the cross-coupled PMOS pair, the latch did not regenerate while sp and sn were still low at ss_cold. Xm8 and Xm9 are now lvt.
 
 Energy of the drawn comparator (open)
-   Three attempts, each measured with comp_energy at tt. (1) Decision cut and the clock gate cut to minimum devices: 128 fJ on the schematic with estimated wire loads of 1 to 3 fF a net. (2) The first drawing, each device in its own guard ring with m2 channels between the rows: 219.1 fJ on the extracted comparator. (3) A tighter redraw of the same rows, measured with the wider latch inputs below: 223.4 fJ extracted, of which the comparator takes 154.7 fJ and the clock gate 68.6 fJ. The extraction puts 4 to 10 fF of wiring on every routed net (clkb 7.1 fF, lpb 8.8 fF, lp 6.4 fF), three to five times the estimates, and the energy row stays open in signoff/pending with its best figure.
+   Three attempts, each measured with comp_energy at tt. (1) Decision cut and the clock gate cut to minimum devices: 128 fJ on the schematic with estimated wire loads of 1 to 3 fF a net. (2) The first drawing, each device in its own guard ring with m2 channels between the rows: 219.1 fJ on the extracted comparator. (3) A tighter redraw of the same rows, measured with the wider latch inputs below: 223.4 fJ extracted, of which the comparator takes 154.7 fJ and the clock gate 68.6 fJ. The extraction puts 4 to 10 fF of wiring on every routed net (clkb 7.1 fF, lpb 8.8 fF, lp 6.4 fF), three to five times the estimates, and the energy row stays open in signoff/pending with its best figure. Removing the decision cut and enlarging the tail capacitor for the memory and decision time below, and doubling four latch devices for the systematic offset, took the energy to 267.9 fJ (comparator 201.6 fJ, clock gate 66.2 fJ) in the sign-off run.
 
 Latch decision time on the drawn latch
-   The extracted latch took 9.10 ns against 5.92 ns on its schematic (latch_decision at ss_cold, limit 8 ns). lp and ln each carry about 6 fF of wiring, so sp and sn must charge them further before the PMOS pair regenerates. The latch input pair was widened from 1 to 2 um and the preamp load capacitors cut from 1.5 to 1 um squares to keep C_P, which gave 7.21 ns extracted. The latch's channel order, changed for the memory below, moved it to 7.69 ns.
+   The extracted latch took 9.10 ns against 5.92 ns on its schematic (latch_decision at ss_cold, limit 8 ns). lp and ln each carry about 6 fF of wiring, so sp and sn must charge them further before the PMOS pair regenerates. The latch input pair was widened from 1 to 2 um and the preamp load capacitors cut from 1.5 to 1 um squares to keep C_P, which gave 7.21 ns extracted. The channel changes for the systematic offset below and the doubled cross-coupled PMOS and isolating NMOS leave it at 7.64 ns.
 
-Memory and kick of the drawn comparator (open)
-   On the extracted comparator, comp_memory finds the threshold after the idle cycles 0.2 to 0.4 mV away from the threshold after a comparison, at every corner, and comp_kick 0.19 to 0.55 LSB. Three attempts, each recorded with its runs:
+Memory of the drawn comparator
+   On the extracted comparator, comp_memory found the threshold after the idle cycles 0.2 to 0.4 mV away from the threshold after a comparison, at every corner. Four attempts, each recorded with its runs:
 
    (1) A tail switch 2 um long, so that cs falls over about 1 ns instead of 0.1 ns and the pair's gate capacitance kicks the top plates slowly. On the schematic at tt: memory 0.006 mV and kick 0.11 LSB (0.21 LSB and 0.095 mV at 1 um). On the extracted comparator at tt the kick fell to 0.10 LSB, but comp_memory found decisions that did not settle within the high phase, and the switch's gate added 13 fJ to the clock energy. Reverted.
 
-   (2) An lvt equaliser between xp and xn. The minimum regular PMOS is barely on at 1.0 V from a 1.5 V rail, and with 8 fF of drawn wiring on each drain the thresholds after a comparison of either polarity were -1.99 and +1.15 mV at ss_cold. An lvt PMOS, 0.42/0.35 um, brought them together (0.22 mV between idle and active on the same extraction). At 0.84 um its overlap kicked xp and xn up by 0.2 V at the clock edge, against 0.12 V with the regular device, and at tt the first comparison of comp_noise no longer decided, so it stays at minimum width.
+   (2) An lvt equaliser between the drains behind the decision cut. The minimum regular PMOS is barely on at 1.0 V from a 1.5 V rail, and with 8 fF of drawn wiring on each drain the thresholds after a comparison of either polarity were -1.99 and +1.15 mV at ss_cold. An lvt PMOS, 0.42/0.35 um, brought them together (0.22 mV between idle and active on the same extraction). At 0.84 um its overlap kicked the drains up by 0.2 V at the clock edge, against 0.12 V with the regular device, and at tt the first comparison of comp_noise no longer decided.
 
-   (3) Tracks of the latch's channels in the order q, lp, ln, qb, and the lp and ln risers on their own sides, so that lp and ln see mirrored neighbours. The shift at tt stayed at 0.30 mV (0.3045 before, 0.2957 after, with the equaliser of (2) also in the second run); the middle channel still puts lp and ln on different tracks.
+   (3) Tracks of the latch's channels in the order q, lp, ln, qb, so that lp and ln see mirrored neighbours. The shift at tt stayed at 0.30 mV.
 
-   Runs on copies of the extracted netlist, with the coupling capacitances of mirrored nets set to their mean, located the rest: with those of lp and ln made equal the shift at ss_cold fell from 0.23 to 0.11 mV, and with those of q, qb, lpb and lnb to 0.16 mV. A copy with the decision cut removed, the pair's drains joined to dip and din, gave 0.015 mV at tt, but at ss_cold it did not decide within the high phase. The likely cause is the drop: the whole of C_P then starts from vdda, and the tail's charge no longer brings dip far enough below the latch inputs' threshold. memory_shift and kick stay open in signoff/pending.
+   (4) Runs on copies of the extracted netlist located the cause. With the coupling capacitances of mirrored nets set to their mean the shift at ss_cold fell only to 0.11 mV, but with the decision cut removed it was 0.015 mV at tt: the drains behind the cut recharged below threshold through the cut devices, so their level at the start of a comparison followed the history, and the drawn asymmetries turned that level into a threshold. The cut is removed, the pair's drains are dip and din, and the tail capacitor grew from 4.2 to 5.2 um squares so that the larger C_P still falls far enough at ss_cold: without it the copy did not decide within the high phase at ss_cold. Memory is now 0.002 to 0.031 mV at the four corners, and the first comparison from the operating point decides again at ss_cold (doc/crossings.md).
 
-Decision time of the drawn comparator at ss_cold (open)
-   comp_mismatch on the extracted comparator gives 14.7 to 17.8 ns on 36 of 40 samples, 32 of them above 15 ns, and a wrong or missing decision on the other 4. Without mismatch the first decision after the idle cycles takes 14.3 and 15.8 ns, against 9.6 to 11.3 ns after a comparison. The drawn drains and latch nodes add about 8 fF each, so the preamp's drop at the latch inputs comes later, and the memory above takes up to 0.4 mV of the 0.5 mV overdrive. decision_time stays open in signoff/pending.
+Systematic offset of the drawn comparator
+   With the decision cut removed, the extracted threshold was -0.61 mV at tt against 0.5 mV. Copies of the extracted netlist with mirrored couplings made equal showed the clkb couplings as the main part (-0.18 mV with those alone made equal). Four layout steps, each run with comp_memory: (a) clkb on the track between lp and ln in the bottom channel: -0.62 mV, no change, since clkb to ln stayed 1.74 fF against 1.63 fF to lp; (b) the lp and ln risers made to span the same height, because the ln riser ran 1.7 um further beside the clkb riser at the centre: -0.25 mV at tt and -0.53 and -0.55 mV at ff_hot and ff_hot_1v5; without (a) it was -0.38 mV at tt and, with the load capacitors back, -0.80 and -0.84 mV at the ff corners; (c) load capacitors back and the isolating NMOS doubled: -0.20 mV at tt and -0.50 mV at ff_hot_1v5; (d) ln took the outer track in both the top and bottom channels and carried 0.2 fF more to vss, so lp now takes the outer track below and ln above: 0.002 to 0.07 mV at the four corners. Step (d) cost 0.13 ns on the latch's own decision time, and the doubled cross-coupled PMOS won back 0.26 ns.
+
+Decision time of the drawn comparator at ss_cold
+   comp_mismatch on the extracted comparator with the decision cut gave 14.7 to 17.8 ns on 36 of 40 samples, and a wrong or missing decision on the other 4, against 15 ns. The first decision after the idle cycles took 14.3 and 15.8 ns without mismatch, because the drains behind the cut had to fall a threshold below dip and din before the latch inputs moved, and the memory took up to 0.4 mV of the 0.5 mV overdrive. Without the cut and with the larger tail capacitor the 40 samples decide in 9.2 to 11.3 ns.
+
+Kick of the drawn comparator (open)
+   comp_kick gives 0.19 to 0.55 LSB on the extracted comparator with the decision cut and 0.26 (ss_cold) to 0.68 LSB (tt) without it, against 0.25 LSB; the larger tail capacitor takes a larger step out of cs when the tail switch closes. The 2 um tail switch of attempt (1) above brought it to 0.10 LSB but did not settle its decisions. The kick stays open in signoff/pending.
 
 Capacitor DAC and input path
 ----------------------------

@@ -31,7 +31,7 @@ proc build {here} {
     rimsar::place rimsar_preamp 0 $lift
 
     # nets between the cells
-    foreach net {dip din lpb lnb clkb} {
+    foreach net {dip din clkb} {
         set x_latch [lindex [lsearch -index 0 -inline [dict get $latch risers] $net] 1]
         set x_preamp [lindex [lsearch -index 0 -inline [dict get $preamp risers] $net] 1]
         if {$x_latch != $x_preamp} {error "$net leaves the latch at $x_latch and the preamp at $x_preamp"}
@@ -65,7 +65,7 @@ proc build {here} {
         set x [lindex [lsearch -index 0 -inline [dict get $latch risers] $net] 1]
         rimsar::tag $net m3 $x [expr {[dict get $latch bottom] + 0.15}]
     }
-    foreach net {lp ln} {
+    foreach net {lp ln lpb lnb} {
         set x [lindex [lsearch -index 0 -inline [dict get $latch risers] $net] 1]
         rimsar::tag $net m3 $x [dict get $latch $net]
     }

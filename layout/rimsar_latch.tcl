@@ -24,12 +24,12 @@ proc build {here} {
         {Xm11 1} {Xm13 0} {Xin 1} {Xq_na 0} {Xq_nb 0}
     }
 
-    # m3 risers: net and x; the preamp above takes dip, din, lpb, lnb and clkb at these x
+    # m3 risers: net and x; the preamp above takes dip, din and clkb at these x
     set risers {
         {clkb 0} {lp -0.9} {ln 0.9} {dip -4.05} {din 4.05}
         {lpb 5.0} {lnb -5.0} {q 6.9} {qb -6.9}
     }
-    set top_exits {dip din lpb lnb clkb}
+    set top_exits {dip din clkb}
     set bottom_exits {q qb}
 
     foreach entry [concat $pmos_row $nmos_row] {
@@ -68,15 +68,18 @@ proc build {here} {
     puts "middle channel: [expr {round($used)}] of $middle_tracks tracks"
     if {$used > $middle_tracks} {error "middle channel needs [expr {round($used)}] tracks"}
     set top_base [expr {[dict get $pmos outer] + 0.6}]
+    # lp takes the inner track above and the outer one below, ln the reverse, so
+    # both see the same neighbours and the same depth; clkb runs between them
     set top [rimsar::route_channel top $top_base 1 $risers {q lp ln qb}]
     set bottom_base [expr {[dict get $nmos outer] - 0.6}]
-    set bottom [rimsar::route_channel bottom $bottom_base -1 $risers {q lp ln qb}]
+    set bottom [rimsar::route_channel bottom $bottom_base -1 $risers {q ln clkb lp qb}]
 
     # cell edges
     set top_edge [expr {[lindex [lsort -real [dict values $top]] end] + 0.5}]
     set bottom_edge [expr {[lindex [lsort -real [dict values $bottom]] 0] - 0.5}]
 
     # risers through the channels and out of the cell
+    set spans [dict create]
     foreach riser $risers {
         lassign $riser net x
         set ys {}
@@ -85,8 +88,18 @@ proc build {here} {
         }
         if {[lsearch $top_exits $net] >= 0} {lappend ys $top_edge}
         if {[lsearch $bottom_exits $net] >= 0} {lappend ys $bottom_edge}
-        set ys [lsort -real $ys]
         if {[llength $ys] < 2} {error "riser $net joins nothing"}
+        dict set spans $net $ys
+    }
+    # each riser of a mirrored pair spans both, so the pair runs the same length
+    # beside the clkb riser at the centre
+    foreach pair {{lp ln} {q qb}} {
+        set both [concat [dict get $spans [lindex $pair 0]] [dict get $spans [lindex $pair 1]]]
+        foreach net $pair {dict set spans $net $both}
+    }
+    foreach riser $risers {
+        lassign $riser net x
+        set ys [lsort -real [dict get $spans $net]]
 
         # a short riser still needs the minimum m3 area
         set low [expr {min([lindex $ys 0], [lindex $ys end] - 0.8)}]
@@ -108,7 +121,7 @@ proc build {here} {
         set x [lindex [lsearch -index 0 -inline $risers $net] 1]
         rimsar::tag $net m3 $x [expr {$bottom_edge + 0.15}]
     }
-    foreach net {lp ln} {
+    foreach net {lp ln lpb lnb} {
         set x [lindex [lsearch -index 0 -inline $risers $net] 1]
         rimsar::tag $net m3 $x [dict get $middle $net]
     }
@@ -123,7 +136,7 @@ proc build {here} {
     set file [open $cell.edges w]
     puts $file [dict create top $top_edge bottom $bottom_edge left $left right $right \
         vss $nmos_line vdda $pmos_line risers $risers \
-        lp [dict get $middle lp] ln [dict get $middle ln]]
+        lp [dict get $middle lp] ln [dict get $middle ln] lpb [dict get $middle lpb] lnb [dict get $middle lnb]]
     close $file
 }
 

@@ -400,8 +400,8 @@ proc rimsar::check_tracks {channel tracks base allowed} {
 # the input pair as a two-row common centroid, A A B B over B B A A
 #
 # Each device is four fingers of a quarter of its width. The rows share their
-# sources (cs) in three m1 columns, and every drain leaves on m2 to the side of
-# its own device: xp to the left, xn to the right. A dummy with all its
+# sources in three m1 columns, and every drain leaves on m2 to the side of its
+# own device: Xm1's to the left, Xm2's to the right. A dummy with all its
 # terminals on the ring stands at each row end.
 proc rimsar::pair_block {cell table y} {
     set device_a [dict get $table Xm1]
@@ -479,9 +479,9 @@ proc rimsar::pair_block {cell table y} {
     rimsar::hwire m2 $lower_xn -$pitch $drain_x 0.28
     foreach row_y [list $upper_row $lower_xp] {rimsar::via1 -$drain_x $row_y}
     foreach row_y [list $upper_row $lower_xn] {rimsar::via1 $drain_x $row_y}
-    rimsar::pin xp upper -$drain_x $upper_row
-    rimsar::pin xn upper $drain_x $upper_row
-    rimsar::pin cs upper 0 $lower_row
+    rimsar::pin [lindex [dict get $device_a nets] 0] upper -$drain_x $upper_row
+    rimsar::pin [lindex [dict get $device_b nets] 0] upper $drain_x $upper_row
+    rimsar::pin [lindex [dict get $device_a nets] 2] upper 0 $lower_row
 
     # gates: inp on the left, inn on the right
     set gate_x [expr {$ring_x + 0.5}]

@@ -13,25 +13,24 @@ proc build {here} {
     foreach old [glob -nocomplain ${cell}.* ${cell}_*] {file delete $old}
 
     # small devices, left to right, with the drain on the right pad where flip is 1
-    set nmos_row {{Xk1p 0} {Xk2p 0} {Xm3a 0} {Xm3b 0} {Xk2n 1} {Xk1n 1}}
-    set pmos_row {{Xm4 0} {Xm15 0} {Xm5 1}}
+    set nmos_row {{Xm3a 0} {Xm3b 0}}
+    set pmos_row {{Xm4 0} {Xm5 1}}
 
-    # m3 risers: net and x; the latch below takes dip, din, lpb, lnb and clkb at these x
+    # m3 risers: net and x; the latch below takes dip, din and clkb at these x
     set risers {
-        {clkb 0} {dip -4.05} {din 4.05} {lpb 5.0} {lnb -5.0} {tail 0} {clk -6.4} {clk 6.4}
-        {xp -1.3} {xn 1.3}
+        {clkb 0} {dip -4.05} {din 4.05} {tail 0} {clk -6.4} {clk 6.4}
     }
-    set bottom_exits {dip din lpb lnb clkb}
+    set bottom_exits {dip din clkb}
 
     # tracks each channel may take; a larger need stops the build
-    set lower_tracks 4
-    set upper_tracks 3
-    set output_tracks 2
+    set lower_tracks 2
+    set upper_tracks 2
+    set output_tracks 1
 
     load $cell
     box values 0 0 0 0
 
-    # PMOS precharge and drain equaliser row, gates up
+    # PMOS precharge row, gates up
     set pmos_line 0
     set pmos [rimsar::row $cell $table $pmos_row [expr {-0.79 * [llength $pmos_row]}] $pmos_line up vdda output lower]
     load $cell
@@ -39,8 +38,12 @@ proc build {here} {
     # NMOS row above the gate channel, gates down
     set lower_base [expr {[dict get $pmos outer] + 0.6}]
     set nmos_gate_line [expr {$lower_base + ($lower_tracks - 1) * $rimsar::pitch + 0.6}]
-    set nmos_line [expr {$nmos_gate_line + 2 * [rimsar::ring_y $table Xk1p down]}]
-    set nmos_width [expr {[llength $nmos_row] * 1.58}]
+    set nmos_line [expr {$nmos_gate_line + 2 * [rimsar::ring_y $table Xm3a down]}]
+    set nmos_width 0
+    foreach entry $nmos_row {
+        set params [dict get $table [lindex $entry 0] params]
+        set nmos_width [expr {$nmos_width + [rimsar::on_grid [expr {([dict get $params l] + 1.43) / 2.0}]] * 2}]
+    }
     set nmos [rimsar::row $cell $table $nmos_row [expr {-$nmos_width / 2.0}] $nmos_line down vss upper lower]
     load $cell
 
@@ -138,9 +141,11 @@ proc build {here} {
     set right [expr {-$left}]
     rimsar::hwire m2 $nmos_line $left $right 0.4
     rimsar::hwire m2 $pmos_line $left $right 0.4
-    foreach x [list [dict get $nmos left] [dict get $nmos right]] {
+    # at the x where a six-device row had its ends, clear of the channel's pins
+    foreach x {-4.74 4.74} {
         rimsar::mcon $x [dict get $pair ring_bottom]
         rimsar::vwire m1 $x [dict get $pair ring_bottom] $nmos_line 0.23
+        rimsar::via1 $x $nmos_line
     }
     set top_edge [expr {max($plate_top, [dict get $pair top]) + 0.3}]
 

@@ -6,8 +6,8 @@ Xm6 sp dip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4
 Xm7 sn din vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, fully on at ss_cold; 2 um so sp and sn charge fast through the drawn lp and ln wiring
 
 * cross-coupled pair
-Xm8 lp ln sp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; lvt, so they conduct while sp and sn are still low at ss_cold
-Xm9 ln lp sn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; lvt, so they conduct while sp and sn are still low at ss_cold
+Xm8 lp ln sp vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, so they conduct while sp and sn are still low at ss_cold; 2x minimum against the drawn lp and ln wiring
+Xm9 ln lp sn vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt, so they conduct while sp and sn are still low at ss_cold; 2x minimum against the drawn lp and ln wiring
 Xm10 lp ln vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, regenerates at a lower common mode at ss_cold
 Xm11 ln lp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, regenerates at a lower common mode at ss_cold
 
@@ -23,9 +23,9 @@ Xm14 sp clkb sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * state never loads lp and ln unequally. Driving the SR gates directly from lp and ln
 * gave 0.35 mV of offset that followed the previous decision.
 Xip lpb lp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on lp
-Xin lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on lp
+Xin lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum, pulls the drawn lpb down within 0.3 ns
 Xjp lnb ln vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on ln
-Xjn lnb ln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on ln
+Xjn lnb ln vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x minimum, pulls the drawn lnb down within 0.3 ns
 
 * SR latch, q = NAND(lpb, qb)
 Xq_pa q lpb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; drives one logic input, and lpb and lnb carry its gates

@@ -13,27 +13,27 @@ rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 (sky130A, s
 
 ## Results
 
-The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC, drivers and logic are transistor netlists with junction areas and estimated wire loads. The Source column says which a figure comes from. The converter figures come from one run of `signoff run -j 6 signoff/rimsar.toml` (the run that `make test` makes, with its table left in build/signoff/rimsar/spec/table.md); the cell rows come from `signoff run -j 1 signoff/rimsar_preamp.toml` and its two siblings. Both were made on 2026-12-25 from the sources of this commit.
+The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC, drivers and logic are transistor netlists with junction areas and estimated wire loads. The Source column says which a figure comes from. Every figure comes from one run of `make signoff JOBS=6`, the sign-off step of `make test`, made on 2026-12-25 from the sources of this commit: `signoff run -j 6 signoff/rimsar.toml` for the converter rows, with its table left in build/signoff/rimsar/spec/table.md, and `signoff run -j 1` of signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml beside it for the cell rows.
 
 | Row | Limit | Result | Source | Corners | Bench |
 |---|---|---|---|---|---|
 | levels_error: 16 DC levels, code error with offset removed | at most 1 LSB | 0.00002 LSB | extracted comparator | tt | adc_levels |
-| corner_levels_error: code error with offset removed | at most 1 LSB | 0.5 to 0.75 LSB | extracted comparator | tt, ss_cold, ff_hot, ff_hot_1v5 | adc_corners |
+| corner_levels_error: code error with offset removed | at most 1 LSB | 0.25 LSB at each corner (the half-LSB levels sit 0.25 LSB from a code centre) | extracted comparator | tt, ss_cold, ff_hot, ff_hot_1v5 | adc_corners |
 | missing_codes: codes missing in the half-LSB sweeps | 0 | 0 at each corner | extracted comparator | all four | adc_corners |
-| power at 1 MS/s, logic as kit transistors | at most 100 uW | 32.3 uW | extracted comparator | tt | adc_power |
-| power_codes: code error of the power run | at most 1 LSB | 0 LSB | extracted comparator | tt | adc_power |
-| decision_time, 0.5 mV past each sample's offset | at most 15 ns | **missed**: 14.7 to 17.8 ns on 36 of 40 samples, 4 wrong or undecided | extracted | ss_cold | comp_mismatch |
-| offset_sigma | at most 8 mV (stretch 4 mV) | 3.34 mV, 40 samples | extracted | ss_cold | comp_mismatch |
-| input_noise, estimate from .noise at frozen operating points | at most 0.5 mV rms | 0.389 mV rms | extracted | tt | comp_noise |
-| energy per comparison, 1 mV input | at most 150 fJ (stretch 80 fJ) | **missed**: 233.6 fJ (comparator 162.3, clock gate 71.4) | extracted | tt | comp_energy |
-| kick: differential top-plate disturbance | at most 0.25 LSB | **missed**: 0.19 (ss_cold) to 0.55 LSB (tt) | extracted comparator | all four | comp_kick |
-| memory_shift: threshold after idle cycles against after a comparison | at most 0.1 mV | **missed**: 0.21 (ss_cold) to 0.44 mV (ff_hot) | extracted | all four | comp_memory |
-| systematic_offset | at most 0.5 mV | 0.22 to 0.34 mV | extracted | all four | comp_memory |
+| power at 1 MS/s, logic as kit transistors | at most 100 uW | 32.5 uW | extracted comparator | tt | adc_power |
+| power_codes: code error of the power run | at most 1 LSB | 1 LSB | extracted comparator | tt | adc_power |
+| decision_time, 0.5 mV past each sample's offset | at most 15 ns | 9.2 to 11.3 ns over 40 samples | extracted | ss_cold | comp_mismatch |
+| offset_sigma | at most 8 mV (stretch 4 mV) | 3.11 mV, 40 samples | extracted | ss_cold | comp_mismatch |
+| input_noise, estimate from .noise at frozen operating points | at most 0.5 mV rms | 0.458 mV rms (C_P 17.0 fF, gain 11.1) | extracted | tt | comp_noise |
+| energy per comparison, 1 mV input | at most 150 fJ (stretch 80 fJ) | **missed**: 267.9 fJ (comparator 201.6, clock gate 66.2) | extracted | tt | comp_energy |
+| kick: differential top-plate disturbance | at most 0.25 LSB | **missed**: 0.26 (ss_cold) to 0.68 LSB (tt) | extracted comparator | all four | comp_kick |
+| memory_shift: threshold after idle cycles against after a comparison | at most 0.1 mV | 0.002 to 0.031 mV | extracted | all four | comp_memory |
+| systematic_offset | at most 0.5 mV | 0.002 to 0.081 mV | extracted | all four | comp_memory |
 | input_error: voltage across the capacitors when the top switch opens | at most 0.25 LSB | 0.012 LSB worst | schematic | all four | input_path |
-| dac_error: top plate 20 ns after the MSB and MSB-1 moves | at most 0.25 LSB | 0.045 LSB worst | schematic | all four | dac_step |
-| preamp_drop_margin: drop at ss_cold beyond the latch inputs' threshold | at least 0.2 V | 0.484 V | extracted preamp | ss_cold | preamp_drop |
-| latch_decision_time | at most 8 ns | 7.69 ns | extracted latch | ss_cold | latch_decision |
-| comparator_delay_time | at most 15 ns | 8.32 ns | extracted comparator | ss_cold | comparator_delay |
+| dac_error: top plate 20 ns after the MSB and MSB-1 moves | at most 0.25 LSB | 0.0025 LSB worst | schematic | all four | dac_step |
+| preamp_drop_margin: drop at ss_cold beyond the latch inputs' threshold | at least 0.2 V | 0.461 V | extracted preamp | ss_cold | preamp_drop |
+| latch_decision_time | at most 8 ns | 7.64 ns | extracted latch | ss_cold | latch_decision |
+| comparator_delay_time | at most 15 ns | 6.71 ns | extracted comparator | ss_cold | comparator_delay |
 
 The missed rows, the crossings that missed a row (doc/crossings.md), and the parts not yet built are listed in signoff/pending, which CI prints. doc/failures.rst records the attempts made on each missed row.
 
@@ -41,9 +41,9 @@ The missed rows, the crossings that missed a row (doc/crossings.md), and the par
 
 | Cell | Size | Contents |
 |---|---|---|
-| rimsar_preamp | 13.0 x 19.4 um | Input pair as a two-row common centroid (A A B B over B B A A, four fingers each, dummies at the row ends), tail and load capacitors on MIM above it |
-| rimsar_latch | 18.0 x 15.1 um | One PMOS and one NMOS row with m2 channels between and beside them |
-| rimsar_comparator | 18.6 x 35.1 um | The preamp above the latch, with dip, din, clkb and the supplies between them; dip, din, tail, lp, ln, lpb and lnb are labelled in the top cell |
+| rimsar_preamp | 13.0 x 18.2 um | Input pair as a two-row common centroid (A A B B over B B A A, four fingers each, dummies at the row ends), tail and load capacitors on MIM above it |
+| rimsar_latch | 18.0 x 16.1 um | One PMOS and one NMOS row with m2 channels between and beside them; lp and ln take mirrored tracks and risers of equal length |
+| rimsar_comparator | 18.6 x 34.9 um | The preamp above the latch, with dip, din, clkb and the supplies between them; dip, din, tail, lp, ln, lpb and lnb are labelled in the top cell |
 
 ![Comparator layout](doc/plots/comparator_layout.png)
 

@@ -32,58 +32,58 @@ Each run is `signoff sim build/crossings/crossings.toml BENCH --corner CROSSING 
 | Crossing | Bench | Figure | Value | Row | Limit | Verdict |
 |---|---|---|---|---|---|---|
 | ss_cold | input_path | input_error_lsb | 0.012438 | input_error | at most 0.25 LSB | met |
-| ss_cold | dac_step | dac_error_lsb | 0.044799 | dac_error | at most 0.25 LSB | met |
-| ss_cold | comp_noise |  |  |  |  | run failed: ngspice: Error: no assignment found., Error: no assignment found. and 111 more; see build/crossings/runs/ss_cold.comp_noise/spec/comp_noise/ss_cold/run.log |
-| ss_cold | comp_energy | energy_fj | 162.3 | energy | at most 150 fJ (row set at tt) | missed |
-| ss_cold | comp_energy | energy_fj | 162.3 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| ss_cold | comp_memory | shift_mv | 0.2108 | memory_shift | at most 0.1 mV | missed |
-| ss_cold | comp_memory | offset_abs_mv | 0.2828 | systematic_offset | at most 0.5 mV | met |
+| ss_cold | dac_step | dac_error_lsb | 0.0025034 | dac_error | at most 0.25 LSB | met |
+| ss_cold | comp_noise | noise_mv | 0.39345 | input_noise | at most 0.5 mV (row set at tt) | met |
+| ss_cold | comp_energy | energy_fj | 187.4 | energy | at most 150 fJ (row set at tt) | missed |
+| ss_cold | comp_energy | energy_fj | 187.4 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| ss_cold | comp_memory | shift_mv | 0.0152 | memory_shift | at most 0.1 mV | met |
+| ss_cold | comp_memory | offset_abs_mv | 0.0022 | systematic_offset | at most 0.5 mV | met |
 | ff_hot_1v5 | input_path | input_error_lsb | 0.00035839 | input_error | at most 0.25 LSB | met |
-| ff_hot_1v5 | dac_step | dac_error_lsb | 0.0078753 | dac_error | at most 0.25 LSB | met |
-| ff_hot_1v5 | comp_noise | noise_mv | -12.906 | input_noise | at most 0.5 mV (row set at tt) | met |
-| ff_hot_1v5 | comp_energy | energy_fj | 229.9 | energy | at most 150 fJ (row set at tt) | missed |
-| ff_hot_1v5 | comp_energy | energy_fj | 229.9 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| ff_hot_1v5 | comp_memory | shift_mv | 0.4342 | memory_shift | at most 0.1 mV | missed |
-| ff_hot_1v5 | comp_memory | offset_abs_mv | 0.3393 | systematic_offset | at most 0.5 mV | met |
+| ff_hot_1v5 | dac_step | dac_error_lsb | 0.0020786 | dac_error | at most 0.25 LSB | met |
+| ff_hot_1v5 | comp_noise | noise_mv | 0.62883 | input_noise | at most 0.5 mV (row set at tt) | missed |
+| ff_hot_1v5 | comp_energy | energy_fj | 265.7 | energy | at most 150 fJ (row set at tt) | missed |
+| ff_hot_1v5 | comp_energy | energy_fj | 265.7 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| ff_hot_1v5 | comp_memory | shift_mv | 0.0314 | memory_shift | at most 0.1 mV | met |
+| ff_hot_1v5 | comp_memory | offset_abs_mv | 0.081 | systematic_offset | at most 0.5 mV | met |
 | tt_cold | input_path | input_error_lsb | 3.8385e-05 | input_error | at most 0.25 LSB | met |
-| tt_cold | dac_step | dac_error_lsb | 0.0043618 | dac_error | at most 0.25 LSB | met |
-| tt_cold | comp_noise | noise_mv | 0.32997 | input_noise | at most 0.5 mV (row set at tt) | met |
-| tt_cold | comp_energy | energy_fj | 227.6 | energy | at most 150 fJ (row set at tt) | missed |
-| tt_cold | comp_energy | energy_fj | 227.6 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| tt_cold | comp_memory | shift_mv | 0.2722 | memory_shift | at most 0.1 mV | missed |
-| tt_cold | comp_memory | offset_abs_mv | 0.22 | systematic_offset | at most 0.5 mV | met |
+| tt_cold | dac_step | dac_error_lsb | 0.0012898 | dac_error | at most 0.25 LSB | met |
+| tt_cold | comp_noise | noise_mv | 0.414 | input_noise | at most 0.5 mV (row set at tt) | met |
+| tt_cold | comp_energy | energy_fj | 258.5 | energy | at most 150 fJ (row set at tt) | missed |
+| tt_cold | comp_energy | energy_fj | 258.5 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| tt_cold | comp_memory | shift_mv | 0.0152 | memory_shift | at most 0.1 mV | met |
+| tt_cold | comp_memory | offset_abs_mv | 0.0207 | systematic_offset | at most 0.5 mV | met |
 | tt_hot | input_path | input_error_lsb | 0.00010062 | input_error | at most 0.25 LSB | met |
-| tt_hot | dac_step | dac_error_lsb | 0.0022202 | dac_error | at most 0.25 LSB | met |
-| tt_hot | comp_noise | noise_mv | 0.6074 | input_noise | at most 0.5 mV (row set at tt) | missed |
-| tt_hot | comp_energy | energy_fj | 256.7 | energy | at most 150 fJ (row set at tt) | missed |
-| tt_hot | comp_energy | energy_fj | 256.7 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| tt_hot | comp_memory | shift_mv | 0.3729 | memory_shift | at most 0.1 mV | missed |
-| tt_hot | comp_memory | offset_abs_mv | 0.2389 | systematic_offset | at most 0.5 mV | met |
+| tt_hot | dac_step | dac_error_lsb | 0.0018895 | dac_error | at most 0.25 LSB | met |
+| tt_hot | comp_noise | noise_mv | 0.54843 | input_noise | at most 0.5 mV (row set at tt) | missed |
+| tt_hot | comp_energy | energy_fj | 299.9 | energy | at most 150 fJ (row set at tt) | missed |
+| tt_hot | comp_energy | energy_fj | 299.9 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| tt_hot | comp_memory | shift_mv | 0.0178 | memory_shift | at most 0.1 mV | met |
+| tt_hot | comp_memory | offset_abs_mv | 0.0016 | systematic_offset | at most 0.5 mV | met |
 | ss_passives_low | input_path | input_error_lsb | 9.2374e-05 | input_error | at most 0.25 LSB | met |
-| ss_passives_low | dac_step | dac_error_lsb | 0.052777 | dac_error | at most 0.25 LSB | met |
-| ss_passives_low | comp_noise |  |  |  |  | run failed: ngspice: Error: no assignment found., Error: no assignment found. and 111 more; see build/crossings/runs/ss_passives_low.comp_noise/spec/comp_noise/ss_passives_low/run.log |
-| ss_passives_low | comp_energy | energy_fj | 152.1 | energy | at most 150 fJ (row set at tt) | missed |
-| ss_passives_low | comp_energy | energy_fj | 152.1 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| ss_passives_low | comp_memory | shift_mv | 0.2476 | memory_shift | at most 0.1 mV | missed |
-| ss_passives_low | comp_memory | offset_abs_mv | 0.2881 | systematic_offset | at most 0.5 mV | met |
+| ss_passives_low | dac_step | dac_error_lsb | 0.003771 | dac_error | at most 0.25 LSB | met |
+| ss_passives_low | comp_noise | noise_mv | 0.38377 | input_noise | at most 0.5 mV (row set at tt) | met |
+| ss_passives_low | comp_energy | energy_fj | 169.5 | energy | at most 150 fJ (row set at tt) | missed |
+| ss_passives_low | comp_energy | energy_fj | 169.5 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| ss_passives_low | comp_memory | shift_mv | 0.0076 | memory_shift | at most 0.1 mV | met |
+| ss_passives_low | comp_memory | offset_abs_mv | 0.0105 | systematic_offset | at most 0.5 mV | met |
 | ff_passives_high | input_path | input_error_lsb | 0.00018374 | input_error | at most 0.25 LSB | met |
-| ff_passives_high | dac_step | dac_error_lsb | 0.0021768 | dac_error | at most 0.25 LSB | met |
-| ff_passives_high | comp_noise | noise_mv | 1.6792 | input_noise | at most 0.5 mV (row set at tt) | missed |
-| ff_passives_high | comp_energy | energy_fj | 341.2 | energy | at most 150 fJ (row set at tt) | missed |
-| ff_passives_high | comp_energy | energy_fj | 341.2 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| ff_passives_high | comp_memory | shift_mv | 0.3967 | memory_shift | at most 0.1 mV | missed |
-| ff_passives_high | comp_memory | offset_abs_mv | 0.3011 | systematic_offset | at most 0.5 mV | met |
+| ff_passives_high | dac_step | dac_error_lsb | 0.0010678 | dac_error | at most 0.25 LSB | met |
+| ff_passives_high | comp_noise | noise_mv | 0.55966 | input_noise | at most 0.5 mV (row set at tt) | missed |
+| ff_passives_high | comp_energy | energy_fj | 395.7 | energy | at most 150 fJ (row set at tt) | missed |
+| ff_passives_high | comp_energy | energy_fj | 395.7 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| ff_passives_high | comp_memory | shift_mv | 0.0259 | memory_shift | at most 0.1 mV | met |
+| ff_passives_high | comp_memory | offset_abs_mv | 0.002 | systematic_offset | at most 0.5 mV | met |
 | ss_hot | input_path | input_error_lsb | 5.9108e-05 | input_error | at most 0.25 LSB | met |
-| ss_hot | dac_step | dac_error_lsb | 0.057375 | dac_error | at most 0.25 LSB | met |
-| ss_hot | comp_noise | noise_mv | 0.49367 | input_noise | at most 0.5 mV (row set at tt) | met |
-| ss_hot | comp_energy | energy_fj | 173.5 | energy | at most 150 fJ (row set at tt) | missed |
-| ss_hot | comp_energy | energy_fj | 173.5 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| ss_hot | comp_memory | shift_mv | 0.2888 | memory_shift | at most 0.1 mV | missed |
-| ss_hot | comp_memory | offset_abs_mv | 0.3015 | systematic_offset | at most 0.5 mV | met |
+| ss_hot | dac_step | dac_error_lsb | 0.0026099 | dac_error | at most 0.25 LSB | met |
+| ss_hot | comp_noise | noise_mv | 0.52839 | input_noise | at most 0.5 mV (row set at tt) | missed |
+| ss_hot | comp_energy | energy_fj | 207.8 | energy | at most 150 fJ (row set at tt) | missed |
+| ss_hot | comp_energy | energy_fj | 207.8 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| ss_hot | comp_memory | shift_mv | 0.01 | memory_shift | at most 0.1 mV | met |
+| ss_hot | comp_memory | offset_abs_mv | 0.0043 | systematic_offset | at most 0.5 mV | met |
 | ff_cold | input_path | input_error_lsb | 2.7792e-05 | input_error | at most 0.25 LSB | met |
-| ff_cold | dac_step | dac_error_lsb | 0.007318 | dac_error | at most 0.25 LSB | met |
-| ff_cold | comp_noise | noise_mv | 0.39364 | input_noise | at most 0.5 mV (row set at tt) | met |
-| ff_cold | comp_energy | energy_fj | 234.6 | energy | at most 150 fJ (row set at tt) | missed |
-| ff_cold | comp_energy | energy_fj | 234.6 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
-| ff_cold | comp_memory | shift_mv | 0.3176 | memory_shift | at most 0.1 mV | missed |
-| ff_cold | comp_memory | offset_abs_mv | 0.201 | systematic_offset | at most 0.5 mV | met |
+| ff_cold | dac_step | dac_error_lsb | 0.0035369 | dac_error | at most 0.25 LSB | met |
+| ff_cold | comp_noise | noise_mv | 0.45677 | input_noise | at most 0.5 mV (row set at tt) | met |
+| ff_cold | comp_energy | energy_fj | 263.3 | energy | at most 150 fJ (row set at tt) | missed |
+| ff_cold | comp_energy | energy_fj | 263.3 | energy_stretch | at most 80 fJ (stretch) (row set at tt) | missed |
+| ff_cold | comp_memory | shift_mv | 0.0025 | memory_shift | at most 0.1 mV | met |
+| ff_cold | comp_memory | offset_abs_mv | 0.0019 | systematic_offset | at most 0.5 mV | met |
