@@ -42,7 +42,7 @@ Memory of the drawn comparator
 
    (3) Tracks of the latch's channels in the order q, lp, ln, qb, so that lp and ln see mirrored neighbours. The shift at tt stayed at 0.30 mV.
 
-   (4) Runs on copies of the extracted netlist located the cause. With the coupling capacitances of mirrored nets set to their mean the shift at ss_cold fell only to 0.11 mV, but with the decision cut removed it was 0.015 mV at tt: the drains behind the cut recharged below threshold through the cut devices, so their level at the start of a comparison followed the history, and the drawn asymmetries turned that level into a threshold. The cut is removed, the pair's drains are dip and din, and the tail capacitor grew from 4.2 to 5.2 um squares so that the larger C_P still falls far enough at ss_cold: without it the copy did not decide within the high phase at ss_cold. Memory is now 0.002 to 0.031 mV at the four corners, and the first comparison from the operating point decides again at ss_cold (doc/crossings.md).
+   (4) Runs on copies of the extracted netlist located the cause. With the coupling capacitances of lp and ln set to those of their mirror images the shift at ss_cold fell only to 0.11 mV, but with the decision cut removed it was 0.015 mV at tt: the drains behind the cut recharged below threshold through the cut devices, so their level at the start of a comparison followed the history, and the drawn asymmetries turned that level into a threshold. The cut is removed, the pair's drains are dip and din, and the tail capacitor grew from 4.2 to 5.2 um squares so that the larger C_P still falls far enough at ss_cold: without it the copy did not decide within the high phase at ss_cold. Memory is now 0.002 to 0.031 mV at the four corners, and the first comparison from the operating point decides again at ss_cold (doc/crossings.md).
 
 Systematic offset of the drawn comparator
    With the decision cut removed, the extracted threshold was -0.61 mV at tt against 0.5 mV. Copies of the extracted netlist with mirrored couplings made equal showed the clkb couplings as the main part (-0.18 mV with those alone made equal). Four layout steps, each run with comp_memory: (a) clkb on the track between lp and ln in the bottom channel: -0.62 mV, no change, since clkb to ln stayed 1.74 fF against 1.63 fF to lp; (b) the lp and ln risers made to span the same height, because the ln riser ran 1.7 um further beside the clkb riser at the centre: -0.25 mV at tt and -0.53 and -0.55 mV at ff_hot and ff_hot_1v5; without (a) it was -0.38 mV at tt and, with the load capacitors back, -0.80 and -0.84 mV at the ff corners; (c) load capacitors back and the isolating NMOS doubled: -0.20 mV at tt and -0.50 mV at ff_hot_1v5; (d) ln took the outer track in both the top and bottom channels and carried 0.2 fF more to vss, so lp now takes the outer track below and ln above: 0.002 to 0.07 mV at the four corners. Step (d) cost 0.13 ns on the latch's own decision time, and the doubled cross-coupled PMOS won back 0.26 ns.
@@ -51,7 +51,7 @@ Decision time of the drawn comparator at ss_cold
    comp_mismatch on the extracted comparator with the decision cut gave 14.7 to 17.8 ns on 36 of 40 samples, and a wrong or missing decision on the other 4, against 15 ns. The first decision after the idle cycles took 14.3 and 15.8 ns without mismatch, because the drains behind the cut had to fall a threshold below dip and din before the latch inputs moved, and the memory took up to 0.4 mV of the 0.5 mV overdrive. Without the cut and with the larger tail capacitor the 40 samples decide in 9.2 to 11.3 ns.
 
 Kick of the drawn comparator (open)
-   comp_kick gives 0.19 to 0.55 LSB on the extracted comparator with the decision cut and 0.26 (ss_cold) to 0.68 LSB (tt) without it, against 0.25 LSB; the larger tail capacitor takes a larger step out of cs when the tail switch closes. The 2 um tail switch of attempt (1) above brought it to 0.10 LSB but did not settle its decisions. The kick stays open in signoff/pending.
+   comp_kick gives 0.19 to 0.55 LSB on the extracted comparator with the decision cut and 0.26 (ss_cold) to 0.68 LSB (tt) without it, against 0.25 LSB; it grew when the cut was removed and the tail capacitor enlarged, and the two changes were not run apart. Three attempts: the vss switches sized to the vrefp switches (Code error at the ends of the range, below), the vrefp switches' well moved to vrefp (below), and the 2 um tail switch of attempt (1) above, which brought it to 0.10 LSB but did not settle its decisions. The kick stays open in signoff/pending.
 
 Capacitor DAC and input path
 ----------------------------

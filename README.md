@@ -83,7 +83,7 @@ make          # set up, build the logic, convert the 16 levels at tt and print t
 make test     # set up, build, run the pytest tests, then signoff run signoff/rimsar.toml
 ```
 
-`make` takes about 4 minutes and `make test` about 30 minutes on 8 cores, of which adc_power takes 15 and the 40 mismatch samples most of the rest. `make test` also signs off the three drawn cells, each with its own configuration (signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml), beside the converter. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`. `make crossings` runs each block's shortest bench at the crossings of the operating ranges, outside CI, and writes doc/crossings.md.
+`make` takes about 4 minutes and `make test` about 26 minutes on 8 cores: the benches take about 18, of which adc_power takes 15, and the two planted faults about 8. `make test` also signs off the three drawn cells, each with its own configuration (signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml), beside the converter. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`. `make crossings` runs each block's shortest bench at the crossings of the operating ranges, outside CI, and writes doc/crossings.md.
 
 ## Files
 
