@@ -40,16 +40,8 @@ proc build {here} {
     box values 0 0 0 0
 
     # rows: S/D of both face the middle channel
-    set nmos_width 0
-    foreach entry $nmos_row {
-        set params [dict get $table [lindex $entry 0] params]
-        set nmos_width [expr {$nmos_width + [rimsar::on_grid [expr {([dict get $params l] + 1.43) / 2.0}]] * 2}]
-    }
-    set pmos_width 0
-    foreach entry $pmos_row {
-        set params [dict get $table [lindex $entry 0] params]
-        set pmos_width [expr {$pmos_width + [rimsar::on_grid [expr {([dict get $params l] + 1.43) / 2.0}]] * 2}]
-    }
+    set nmos_width [rimsar::row_width $table $nmos_row]
+    set pmos_width [rimsar::row_width $table $pmos_row]
 
     set nmos_line 0
     set nmos [rimsar::row $cell $table $nmos_row [expr {-$nmos_width / 2.0}] $nmos_line down vss middle bottom]

@@ -298,6 +298,16 @@ proc rimsar::extend {spansName net x} {
     }
 }
 
+# width of a row of single-finger devices whose guard rings share their sides
+proc rimsar::row_width {table entries} {
+    set width 0
+    foreach entry $entries {
+        set params [dict get $table [lindex $entry 0] params]
+        set width [expr {$width + [rimsar::on_grid [expr {([dict get $params l] + 1.43) / 2.0}]] * 2}]
+    }
+    return $width
+}
+
 # one row of single-finger devices whose guard rings share their sides
 #
 # entries are {name flip}: flip 0 puts the drain on the left pad. The row's

@@ -39,11 +39,7 @@ proc build {here} {
     set lower_base [expr {[dict get $pmos outer] + 0.6}]
     set nmos_gate_line [expr {$lower_base + ($lower_tracks - 1) * $rimsar::pitch + 0.6}]
     set nmos_line [expr {$nmos_gate_line + 2 * [rimsar::ring_y $table Xm3a down]}]
-    set nmos_width 0
-    foreach entry $nmos_row {
-        set params [dict get $table [lindex $entry 0] params]
-        set nmos_width [expr {$nmos_width + [rimsar::on_grid [expr {([dict get $params l] + 1.43) / 2.0}]] * 2}]
-    }
+    set nmos_width [rimsar::row_width $table $nmos_row]
     set nmos [rimsar::row $cell $table $nmos_row [expr {-$nmos_width / 2.0}] $nmos_line down vss upper lower]
     load $cell
 
@@ -141,7 +137,8 @@ proc build {here} {
     set right [expr {-$left}]
     rimsar::hwire m2 $nmos_line $left $right 0.4
     rimsar::hwire m2 $pmos_line $left $right 0.4
-    # at the x where a six-device row had its ends, clear of the channel's pins
+    # ring ties between the NMOS row's pads near the centre and the drain pins at
+    # the pair's sides, clear of the upper channel's m1
     foreach x {-4.74 4.74} {
         rimsar::mcon $x [dict get $pair ring_bottom]
         rimsar::vwire m1 $x [dict get $pair ring_bottom] $nmos_line 0.23
