@@ -53,6 +53,9 @@ Decision time of the drawn comparator at ss_cold
 Kick of the drawn comparator (open)
    comp_kick gives 0.19 to 0.55 LSB on the extracted comparator with the decision cut and 0.26 (ss_cold) to 0.68 LSB (tt) without it, against 0.25 LSB; it grew when the cut was removed and the tail capacitor enlarged, and the two changes were not run apart. Three attempts: the vss switches sized to the vrefp switches (Code error at the ends of the range, below), the vrefp switches' well moved to vrefp (below), and the 2 um tail switch of attempt (1) above, which brought it to 0.10 LSB but did not settle its decisions. The kick stays open in signoff/pending.
 
+Ring ties on the shortened preamp NMOS row
+   With the decision cut gone the preamp's NMOS row held two devices, and the m1 ties from the input pair's ring to the row's ring ends landed beside the row's own pads: DRC found m1 spacing errors. The ties now stand at fixed x between those pads and the drain pins at the pair's sides.
+
 Capacitor DAC and input path
 ----------------------------
 
@@ -82,6 +85,9 @@ Comparator kick at a code centre (open)
 
 Converter benches
 -----------------
+
+Crossing page that called the extracted comparator a schematic
+   scripts/crossings.py took any "Schematic of" in signoff's closing line to mean that the whole run was on schematics, but that line also names the drivers. It now reads the list of cells in that line and asks only whether rimsar_comparator is among them.
 
 Co-simulation that never advanced
    The SAR wrapper first had one 42-bit output vector. The Icarus shim of d_cosim passes at most 32 bits a port, and the run stalled as soon as any of bits 10 to 31 changed. The wrapper now has two output vectors of 31 and 11 bits, which the deck lists as one bracket in the same order.

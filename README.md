@@ -13,7 +13,7 @@ rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 (sky130A, s
 
 ## Results
 
-The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC, drivers and logic are transistor netlists with junction areas and estimated wire loads. The Source column says which a figure comes from. Every figure comes from one run of `make signoff JOBS=6`, the sign-off step of `make test`, made on 2026-12-25 from the sources of this commit: `signoff run -j 6 signoff/rimsar.toml` for the converter rows, with its table left in build/signoff/rimsar/spec/table.md, and `signoff run -j 1` of signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml beside it for the cell rows.
+The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC, drivers and logic are transistor netlists with junction areas and estimated wire loads. The Source column says which a figure comes from. Every figure comes from the run of `.ci/run` on a clean clone of commit 3dce0ac, made on 2026-12-25: its `make test` runs `signoff run -j 8 signoff/rimsar.toml` for the converter rows, with its table left in build/signoff/rimsar/spec/table.md, and `signoff run -j 1` of signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml beside it for the cell rows. Later commits change only documents.
 
 | Row | Limit | Result | Source | Corners | Bench |
 |---|---|---|---|---|---|
