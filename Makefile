@@ -71,9 +71,10 @@ layout:
 	$(MAGIC) layout/rimsar_preamp.tcl
 	$(MAGIC) layout/rimsar_comparator.tcl
 
-# draw the comparator's layout into doc/plots
-plots: layout
+# draw the comparator's layout and its decision time against input into doc/plots
+plots: setup layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/rimsar_comparator.gds doc/plots/comparator_layout.png
+	$(PYTHON) scripts/plot_decision.py doc/plots/decision_time.png
 
 # run each block's shortest bench at the crossings and write doc/crossings.md
 crossings:
