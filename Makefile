@@ -64,6 +64,12 @@ signoff:
 	done; \
 	exit $$status
 
+# run the SAR logic's testbench and its reset test, on the RTL and the netlist
+.PHONY: logic
+logic: setup synth
+	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_reset.py
+
 # build the comparator's layouts into build/layout, children first
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
