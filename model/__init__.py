@@ -1,0 +1,1 @@
+"""rimsar converter model"""
