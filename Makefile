@@ -81,3 +81,34 @@ crossings:
 
 clean:
 	rm -rf build
+
+# long model records, outside CI
+# Each record file comes from one adc_model run at its corner; the scripts read it.
+MODEL_RUNS := build/model_runs
+MODEL_CORNERS := tt ss_cold ff_hot ff_hot_1v5
+MODEL_SOURCES := scripts/adc_model.py $(wildcard model/*.py) $(wildcard netlist/*.spice) \
+	build/rimsar_sar_cosim.vvp build/layout/rimsar_comparator.gds
+
+.PHONY: model-density model-spectrum model-corners model-records model-plots
+
+build/layout/rimsar_comparator.gds: $(wildcard layout/*.tcl)
+	$(MAKE) layout
+
+$(MODEL_RUNS)/%.json: $(MODEL_SOURCES) build/.setup
+	signoff sim $(CONFIG) adc_model --corner $* --out $(MODEL_RUNS)/$*
+	cp $(MODEL_RUNS)/$*/spec/adc_model/$*/adc_model.json $@
+
+model-density: $(MODEL_RUNS)/ss_cold.json
+	$(PYTHON) scripts/model_records.py density $<
+
+model-spectrum: $(MODEL_RUNS)/ss_cold.json
+	$(PYTHON) scripts/model_records.py spectrum $<
+
+model-corners: $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner).json)
+	$(PYTHON) scripts/model_records.py corners $^
+
+model-records: model-density model-spectrum model-corners
+
+# draw the model's spectrum, DNL and INL at ss_cold into doc/plots
+model-plots: $(MODEL_RUNS)/ss_cold.json
+	$(PYTHON) scripts/plot_model.py $< doc/plots

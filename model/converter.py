@@ -1,6 +1,6 @@
 """rimsar converter model"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy import constants
@@ -14,7 +14,8 @@ MOVING_BITS = tuple(range(BITS - 1, 0, -1))
 BIT_UNITS = {bit: 1 << (bit - 1) for bit in MOVING_BITS}
 DUMMY = 0
 
-SOURCES = ("capacitor_mismatch", "comparator_offset", "comparator_noise", "ktc", "settling")
+SOURCES = ("capacitor_weights", "capacitor_mismatch", "comparator_offset", "comparator_noise",
+           "ktc", "settling")
 
 
 @dataclass
@@ -38,7 +39,6 @@ class Parameters:
     temp_c: float
     offset_sigma_v: float = 0.0
     unit_sigma: float = 0.0
-    notes: dict = field(default_factory=dict)
 
 
 # comparator offset
@@ -94,6 +94,14 @@ def bit_steps_v(caps_p, caps_n, total_p, total_n, reference_v=REFERENCE_STEP_V):
     for bit in MOVING_BITS:
         steps[bit] = reference_v * (caps_p[bit] / total_p + caps_n[bit] / total_n) / mean_alpha
     return steps
+
+
+def binary_caps(caps):
+    """C_i = N_i C_array / 512: the same array split in exact binary ratios."""
+    unit = sum(caps.values()) / (sum(BIT_UNITS.values()) + 1)
+    binary = {bit: units * unit for bit, units in BIT_UNITS.items()}
+    binary[DUMMY] = unit
+    return binary
 
 
 def with_mismatch(caps, total, sigma_unit, rng):
@@ -195,9 +203,11 @@ class Converter:
         streams = np.random.SeedSequence(seed).spawn(4)
         mismatch, offset, self.ktc_rng, self.noise_rng = (np.random.default_rng(s) for s in streams)
 
-        # draw the capacitor banks
+        # take the block run's weights or exact binary ones, then draw the banks
         caps_p, total_p = dict(parameters.caps_p), parameters.total_p
         caps_n, total_n = dict(parameters.caps_n), parameters.total_n
+        if "capacitor_weights" not in sources:
+            caps_p, caps_n = binary_caps(caps_p), binary_caps(caps_n)
         if "capacitor_mismatch" in sources:
             caps_p, total_p = with_mismatch(caps_p, total_p, parameters.unit_sigma, mismatch)
             caps_n, total_n = with_mismatch(caps_n, total_n, parameters.unit_sigma, mismatch)

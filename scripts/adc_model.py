@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 import gen_adc_decks  # noqa: E402
 from adc_metrics import LSB_V, MeasurementError, read_named, read_table, read_waves  # noqa: E402
-from comp_bench import ERROR_MARKS, SPICEINIT, comparator_include  # noqa: E402
+from comp_bench import ERROR_MARKS, NUMBER, SPICEINIT, comparator_include  # noqa: E402
 from input_path import copy_columns, copy_errors  # noqa: E402
 from model.converter import (BITS, DUMMY, MOVING_BITS, SOURCES, Converter,  # noqa: E402
                              Parameters, dnl_inl_lsb, preamp_input_sigma_v,
@@ -33,6 +34,9 @@ RECORD = "adc_model.json"
 # Comparator offset spread at the comparator inputs: offset_sigma of comp_mismatch,
 # extracted comparator, ss_cold, 40 samples. It moves only the DC bin of the spectrum.
 OFFSET_SIGMA_V = 3.11e-3
+OFFSET_SIGMA_SOURCE = "offset_sigma of comp_mismatch, extracted comparator, ss_cold, 40 samples"
+PARAMETER_NAMES = ("caps_p", "caps_n", "total_p", "total_n", "drop_v", "c_p", "gain", "tau_s",
+                   "window_s", "temp_c", "offset_sigma_v", "unit_sigma")
 
 AC_HZ = 1e6
 CAP_BITS = list(MOVING_BITS) + [DUMMY]
@@ -51,9 +55,10 @@ FIT_FROM, FIT_TO = 0.1, 1e-3
 
 # The 16 levels of adc_levels: code centres over 95% of full scale.
 LEVEL_CODES = [round(511.5 + (index - 7.5) * 0.95 * 1024 / 15) for index in range(16)]
-LEVEL_SOURCES = ("comparator_noise", "ktc", "settling")
+LEVEL_SOURCES = ("capacitor_weights", "comparator_noise", "ktc", "settling")
 
-SHARE_NAMES = {"quantization": "quantization", "capacitor_mismatch": "capacitor mismatch",
+SHARE_NAMES = {"quantization": "quantization", "capacitor_weights": "capacitor weights",
+               "capacitor_mismatch": "capacitor mismatch",
                "comparator_offset": "comparator offset", "comparator_noise": "comparator noise",
                "ktc": "kT/C sampling noise", "settling": "input-path settling"}
 
@@ -101,15 +106,15 @@ def dac_deck(header, netlist):
     for bit in CAP_BITS:
         runs += [f"alter vbp{bit} ac = 1", f"alter vbn{bit} ac = 1",
                  f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-                 f"let cap_p = abs(imag(i(vtp)))/(2*pi*{AC_HZ:.0f})",
-                 f"let cap_n = abs(imag(i(vtn)))/(2*pi*{AC_HZ:.0f})",
-                 f'echo "cap_p{bit} $&cap_p" >> dac_caps.txt',
-                 f'echo "cap_n{bit} $&cap_n" >> dac_caps.txt',
+                 f"let cap_p{bit} = abs(imag(i(vtp)))/(2*pi*{AC_HZ:.0f})",
+                 f"let cap_n{bit} = abs(imag(i(vtn)))/(2*pi*{AC_HZ:.0f})",
+                 f"print cap_p{bit} >> dac_caps.txt",
+                 f"print cap_n{bit} >> dac_caps.txt",
                  f"alter vbp{bit} ac = 0", f"alter vbn{bit} ac = 0", "destroy all"]
     for side in ("p", "n"):
         runs += [f"alter vt{side} ac = 1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-                 f"let total = abs(imag(i(vt{side})))/(2*pi*{AC_HZ:.0f})",
-                 f'echo "total_{side} $&total" >> dac_caps.txt',
+                 f"let total_{side} = abs(imag(i(vt{side})))/(2*pi*{AC_HZ:.0f})",
+                 f"print total_{side} >> dac_caps.txt",
                  f"alter vt{side} ac = 0", "destroy all"]
     return f"""* rimsar adc_model, capacitance on the top plates
 {includes(header, netlist)}
@@ -135,11 +140,11 @@ vca ca_probe 0 {{sw_cap_mim_ca}}
 
 .control
 op
-let mm = v(mm_probe)
-let ca = v(ca_probe)
-echo "# name value" > dac_caps.txt
-echo "sw_mm_cmim $&mm" >> dac_caps.txt
-echo "sw_cap_mim_ca $&ca" >> dac_caps.txt
+let sw_mm_cmim = v(mm_probe)
+let sw_cap_mim_ca = v(ca_probe)
+echo "* name = value" > dac_caps.txt
+print sw_mm_cmim >> dac_caps.txt
+print sw_cap_mim_ca >> dac_caps.txt
 destroy all
 {chr(10).join(runs)}
 .endc
@@ -374,16 +379,39 @@ def positive(name, value):
     return value
 
 
+def read_assignments(path):
+    """Values of 'name = number' lines, which ngspice's print writes with every digit
+    that numdgt asks for; any other line but a comment fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise MeasurementError(f"{path}:{number}: not 'name = number'")
+        name, value = match.group(1), float(match.group(2))
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} given twice")
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+    return values
+
+
 def read_dac_caps(path):
     """Each bit's capacitance to its top plate on both sides, the top plates' totals and
     the kit's cap_mim_m3_1 parameters, from the DAC run's table."""
-    rows = read_named(path)
+    rows = read_assignments(path)
     names = ([f"cap_{side}{bit}" for side in "pn" for bit in CAP_BITS]
              + ["total_p", "total_n", "sw_mm_cmim", "sw_cap_mim_ca"])
     missing = [name for name in names if name not in rows]
     if missing:
         raise MeasurementError(f"{path}: no value for " + ", ".join(missing))
-    values = {name: positive(name, rows[name][0]) for name in names}
+    values = {name: positive(name, rows[name]) for name in names}
     caps = {side: {bit: values[f"cap_{side}{bit}"] for bit in CAP_BITS} for side in "pn"}
     for side in "pn":
         if sum(caps[side].values()) >= values[f"total_{side}"]:
@@ -518,11 +546,12 @@ def compare_levels(parameters, levels, transistor_codes, seed=SEED):
 def print_parameters(corner, parameters, dac, comparator, taus):
     caps_p, caps_n, total_p, total_n, values = dac
     print(f"DAC run at {corner} (schematic array, extracted comparator as load):")
-    print("  bit  units   C_p (fF)  weight_p   C_n (fF)  weight_n")
+    unit_p, unit_n = caps_p[DUMMY], caps_n[DUMMY]
+    print("  bit    units_p   C_p (fF)  weight_p    units_n   C_n (fF)  weight_n")
     for bit in CAP_BITS:
-        units = 1 << (bit - 1) if bit else 1
-        print(f"  {bit:3d}  {units:5d}  {caps_p[bit] * 1e15:9.3f}  {caps_p[bit] / total_p:.6f}"
-              f"  {caps_n[bit] * 1e15:9.3f}  {caps_n[bit] / total_n:.6f}")
+        print(f"  {bit:3d}  {caps_p[bit] / unit_p:9.3f}  {caps_p[bit] * 1e15:9.3f}  {caps_p[bit] / total_p:.6f}"
+              f"  {caps_n[bit] / unit_n:9.3f}  {caps_n[bit] * 1e15:9.3f}  {caps_n[bit] / total_n:.6f}")
+    print("  units are counted in the dummy's capacitance")
     for side, caps, total in (("p", caps_p, total_p), ("n", caps_n, total_n)):
         array = sum(caps.values())
         print(f"  top plate {side}: total {total * 1e12:.4f} pF, array {array * 1e12:.4f} pF, "
@@ -570,25 +599,26 @@ def report(corner, parameters, figures, spread):
         print(f"share_{source}_pct = {max(value, 0.0) / total * 100:.3f} %, model at {corner}")
 
 
+def parameters_entry(parameters):
+    """The model's parameters as the record keeps them, capacitances keyed by bit."""
+    entry = {name: getattr(parameters, name) for name in PARAMETER_NAMES}
+    for name in ("caps_p", "caps_n"):
+        entry[name] = {str(bit): value for bit, value in entry[name].items()}
+    entry["offset_sigma_source"] = OFFSET_SIGMA_SOURCE
+    return entry
+
+
 def record(folder, corner, parameters, dac, comparator, taus, figures, spread, levels):
-    caps_p, caps_n, total_p, total_n, values = dac
+    values = dac[4]
     data = {
-        "source": "model, parameters from block runs of adc_model",
+        "source": "model, parameters from the block runs of adc_model at this corner",
         "corner": corner,
         "blocks": {
-            "dac": {"caps_p_f": {str(bit): caps_p[bit] for bit in CAP_BITS},
-                    "caps_n_f": {str(bit): caps_n[bit] for bit in CAP_BITS},
-                    "total_p_f": total_p, "total_n_f": total_n,
-                    "sw_mm_cmim": values["sw_mm_cmim"], "sw_cap_mim_ca": values["sw_cap_mim_ca"]},
-            "comparator": {key: value for key, value in comparator.items()},
+            "dac": {"sw_mm_cmim": values["sw_mm_cmim"], "sw_cap_mim_ca": values["sw_cap_mim_ca"]},
+            "comparator": dict(comparator),
             "input_path": {"tau_s": taus},
         },
-        "parameters": {"drop_v": parameters.drop_v, "c_p_f": parameters.c_p,
-                       "gain": parameters.gain, "tau_s": parameters.tau_s,
-                       "window_s": parameters.window_s, "temp_c": parameters.temp_c,
-                       "offset_sigma_v": parameters.offset_sigma_v,
-                       "offset_sigma_source": "comp_mismatch offset_sigma, extracted, ss_cold, 40 samples",
-                       "unit_sigma": parameters.unit_sigma},
+        "parameters": parameters_entry(parameters),
         "sine": {"samples": SAMPLES, "cycles": CYCLES, "level_dbfs": LEVEL_DBFS, "seed": SEED},
         "sndr_db": figures["sndr_db"],
         "sndr_spread_db": {str(seed): value for seed, value in zip(SPREAD_SEEDS, spread)},
@@ -603,6 +633,62 @@ def record(folder, corner, parameters, dac, comparator, taus, figures, spread, l
     path = Path(folder) / RECORD
     path.write_text(json.dumps(data, indent=1) + "\n")
     print(f"adc_model: wrote {path}")
+
+
+def read_record(path):
+    """A record that adc_model wrote, checked for what the long records and plots use."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not JSON: {error.msg}") from None
+    missing = [key for key in ("corner", "parameters", "sndr_db", "spectrum", "dnl_lsb", "inl_lsb")
+               if key not in data]
+    if missing:
+        raise MeasurementError(f"{path}: no " + ", ".join(missing))
+    spectrum = data["spectrum"]
+    try:
+        frequency = np.asarray(spectrum["frequency_per_rate"], dtype=float)
+        power = np.asarray(spectrum["power_dbfs"], dtype=float)
+        dnl = np.asarray(data["dnl_lsb"], dtype=float)
+        inl = np.asarray(data["inl_lsb"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise MeasurementError(f"{path}: the spectrum, DNL or INL is not a list of numbers") from None
+    if frequency.size < 8 or frequency.shape != power.shape:
+        raise MeasurementError(f"{path}: the spectrum's columns differ or are too short")
+    if dnl.size != (1 << BITS) - 2 or inl.size != (1 << BITS) - 1:
+        raise MeasurementError(f"{path}: DNL or INL does not cover every code")
+    for name, values in (("spectrum", frequency), ("spectrum", power), ("DNL", dnl), ("INL", inl)):
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{path}: {name} holds a value that is not finite")
+    data["arrays"] = {"frequency": frequency, "power_dbfs": power, "dnl": dnl, "inl": inl}
+    data["model_parameters"] = parameters_from_record(data["parameters"], path)
+    return data
+
+
+def parameters_from_record(entry, path="record"):
+    """The model's parameters back from a record's entry."""
+    missing = [name for name in PARAMETER_NAMES if name not in entry]
+    if missing:
+        raise MeasurementError(f"{path}: parameters lack " + ", ".join(missing))
+    values = {}
+    try:
+        for name in PARAMETER_NAMES:
+            if name in ("caps_p", "caps_n"):
+                caps = {int(bit): float(value) for bit, value in entry[name].items()}
+                if sorted(caps) != sorted(CAP_BITS):
+                    raise MeasurementError(f"{path}: {name} does not hold bits 9 to 0")
+                values[name] = {bit: positive(name, value) for bit, value in caps.items()}
+            else:
+                values[name] = float(entry[name])
+    except (TypeError, ValueError, AttributeError):
+        raise MeasurementError(f"{path}: a parameter is not a number") from None
+    for name, value in values.items():
+        if name not in ("caps_p", "caps_n", "temp_c") and not (np.isfinite(value) and value >= 0):
+            raise MeasurementError(f"{path}: parameter {name} is {value}")
+    return Parameters(**values)
 
 
 def environment():

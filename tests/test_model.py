@@ -313,3 +313,14 @@ def test_code_density_of_a_ramp():
     assert inl.size == dnl.size + 1
     with pytest.raises(ValueError):
         measures.code_density(np.zeros(10, dtype=int))
+
+
+def test_binary_weights_replace_a_short_msb_when_the_run_weights_are_off():
+    short = parameters(msb_units=255)
+    measured = model.Converter(short, 1, ("capacitor_weights",))
+    binary = model.Converter(short, 1, ())
+    assert measured.steps[9] / measured.steps[8] == pytest.approx(255 / 128)
+    assert binary.steps[9] / binary.steps[8] == pytest.approx(2.0)
+    assert binary.attenuation == pytest.approx(measured.attenuation)
+    dnl, _ = model.dnl_inl_lsb(measured.transitions_v())
+    assert np.abs(dnl).max() == pytest.approx(1.0, abs=0.01)

@@ -1,0 +1,78 @@
+"""Model record and plot script tests"""
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import model_records
+from test_adc_model import known_parameters, write_record
+
+SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
+
+
+def test_ramp_passes_both_ends_of_full_scale():
+    inputs = model_records.ramp(1001)
+    assert inputs[0] == pytest.approx(-1.02) and inputs[-1] == pytest.approx(1.02)
+    assert np.all(np.diff(inputs) > 0)
+
+
+def test_density_of_a_binary_array_is_flat():
+    parameters = known_parameters()
+    parameters.unit_sigma = 0.0
+    dnl, inl = model_records.density(parameters, 1, samples=1 << 20, chunk=1 << 18)
+    print(f"DNL {np.abs(dnl).max():.4f} LSB, INL {np.abs(inl).max():.4f} LSB")
+    assert np.abs(dnl).max() < 0.1 and np.abs(inl).max() < 0.1
+
+
+def test_density_sees_a_short_msb():
+    # The comparator's noise would let a few samples into the missing codes, so it is
+    # turned down by a large gain.
+    parameters = known_parameters()
+    parameters.unit_sigma = 0.0
+    parameters.gain = 1e6
+    for side in (parameters.caps_p, parameters.caps_n):
+        side[9] *= 255 / 256
+    parameters.total_p -= 2 * 10e-15 * 0.5
+    parameters.total_n -= 2 * 10e-15 * 0.5
+    dnl, _ = model_records.density(parameters, 1, samples=1 << 20, chunk=1 << 18)
+    print(f"codes 511 and 512: {dnl[510]:.3f} {dnl[511]:.3f} LSB")
+    assert dnl[510] == pytest.approx(-1.0, abs=0.01) and dnl[511] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_corner_figures_of_a_record(tmp_path):
+    from adc_model import read_record
+    figures = model_records.corner_figures(read_record(write_record(tmp_path)), range(1, 3))
+    assert figures["corner"] == "ss_cold"
+    assert all(58.0 < value < 62.0 for value in figures["sndr"])
+    assert figures["gain"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("command", [["density"], ["spectrum"], ["corners"]])
+def test_records_of_a_missing_or_garbled_record_fail(tmp_path, command):
+    (tmp_path / "bad.json").write_text("[1, 2")
+    for path in (tmp_path / "absent.json", tmp_path / "bad.json"):
+        result = subprocess.run([sys.executable, str(SCRIPTS / "model_records.py")] + command
+                                + [str(path)], capture_output=True, text=True)
+        assert result.returncode != 0
+        assert "model_records:" in result.stderr
+
+
+def test_plots_of_a_record(tmp_path):
+    record = write_record(tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPTS / "plot_model.py"), str(record),
+                             str(tmp_path / "plots")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    for name in ("model_spectrum.png", "model_dnl_inl.png"):
+        path = tmp_path / "plots" / name
+        assert path.stat().st_size < 100_000
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plots_of_a_missing_record_fail(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPTS / "plot_model.py"),
+                             str(tmp_path / "absent.json"), str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "plot_model:" in result.stderr
