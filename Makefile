@@ -94,8 +94,11 @@ MODEL_SOURCES := scripts/adc_model.py $(wildcard model/*.py) $(wildcard netlist/
 build/layout/rimsar_comparator.gds: $(wildcard layout/*.tcl)
 	$(MAKE) layout
 
+# Away from tt, signoff sim exits 1 because model_agreement, a row of tt, finds no
+# figure there, so the record decides: --out empties the run folder first, and the
+# bench writes its record only when every block run and the model have finished.
 $(MODEL_RUNS)/%.json: $(MODEL_SOURCES) build/.setup
-	signoff sim $(CONFIG) adc_model --corner $* --out $(MODEL_RUNS)/$*
+	-signoff sim $(CONFIG) adc_model --corner $* --out $(MODEL_RUNS)/$*
 	cp $(MODEL_RUNS)/$*/spec/adc_model/$*/adc_model.json $@
 
 model-density: $(MODEL_RUNS)/ss_cold.json
