@@ -49,8 +49,9 @@ SMP_CLOSE_NS = RISING_0_NS + CYCLE_NS / 2
 TOP_OPEN_NS = RISING_0_NS + 4 * CYCLE_NS
 TRACK_WINDOW_S = (TOP_OPEN_NS - SMP_CLOSE_NS) * 1e-9
 
-# tracking copies: differential input and the state the previous conversion left
-TRACK_COPIES = [(0.8, "down"), (0.5, "down"), (0.2, "up")]
+# Tracking copies, each a differential input and the state that the previous conversion
+# left. The first puts vinp at 0.8 V, where the sampler's gates are weakest.
+TRACK_COPIES = [(0.6, "down"), (0.9, "down"), (-0.3, "up")]
 FIT_FROM, FIT_TO = 0.1, 1e-3
 
 # The 16 levels of adc_levels: code centres over 95% of full scale.

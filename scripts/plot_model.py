@@ -36,7 +36,7 @@ def plot_spectrum(data, path):
                    f"SNDR {data['sndr_db']:.2f} dB")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(path, metadata=METADATA)
+    figure.savefig(path, metadata=METADATA, pil_kwargs={"optimize": True})
     plt.close(figure)
 
 
@@ -45,7 +45,7 @@ def plot_dnl_inl(data, path):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE_IN, dpi=DPI, sharex=True)
     upper.plot(np.arange(1, arrays["dnl"].size + 1), arrays["dnl"], linewidth=0.6)
     upper.set_ylabel("DNL (LSB)")
-    upper.set_title(f"Model at {corner}: capacitor weights from the DAC run, mismatch drawn for one seed")
+    upper.set_title(f"Model at {corner}: DAC-run capacitor weights, mismatch drawn for one seed")
     lower.plot(np.arange(1, arrays["inl"].size + 1), arrays["inl"], linewidth=0.6)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("Code (DNL) or transition (INL)")
@@ -53,7 +53,7 @@ def plot_dnl_inl(data, path):
         axes.grid(True, linewidth=0.3)
         axes.set_xlim(0, 1024)
     figure.tight_layout()
-    figure.savefig(path, metadata=METADATA)
+    figure.savefig(path, metadata=METADATA, pil_kwargs={"optimize": True})
     plt.close(figure)
 
 
