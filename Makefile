@@ -107,8 +107,11 @@ model-density: $(MODEL_RUNS)/ss_cold.json
 model-spectrum: $(MODEL_RUNS)/ss_cold.json
 	$(PYTHON) scripts/model_records.py spectrum $<
 
+# The second table puts comp_noise's .noise estimate at tt (0.458 mV rms) in place of
+# equation 14's noise, which counts the input pair alone.
 model-corners: $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner).json)
 	$(PYTHON) scripts/model_records.py corners $^
+	$(PYTHON) scripts/model_records.py corners $^ --comparator-noise-mv 0.458
 
 model-records: model-density model-spectrum model-corners
 

@@ -2,6 +2,7 @@
 """rimsar model records outside CI"""
 
 import argparse
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 from adc_model import CYCLES, LEVEL_DBFS, SAMPLES, read_record  # noqa: E402
 from adc_metrics import MeasurementError  # noqa: E402
-from model.converter import FULL_SCALE_V, Converter, dnl_inl_lsb  # noqa: E402
+from model.converter import FULL_SCALE_V, Converter, dnl_inl_lsb, preamp_input_sigma_v  # noqa: E402
 from model.measures import (code_density, coherent_sine, enob_bits, harmonic_bins,  # noqa: E402
                             sfdr_db, single_sided_power, sndr_db, spectrum_dbfs, thd_db)
 
@@ -94,26 +95,37 @@ def spectrum_main(path, samples, cycles):
     print(f"model_records: wrote {table}")
 
 
-def corner_figures(data, seeds):
-    parameters = data["model_parameters"]
+def with_comparator_noise(parameters, noise_v):
+    """The parameters with the gain scaled so that equation 14 gives noise_v at the
+    comparator inputs, for a model run with another noise figure."""
+    present = preamp_input_sigma_v(parameters.drop_v, parameters.c_p, parameters.gain)
+    return dataclasses.replace(parameters, gain=parameters.gain * present / noise_v)
+
+
+def corner_figures(data, seeds, noise_v=None):
+    measured = data["model_parameters"]
+    parameters = with_comparator_noise(measured, noise_v) if noise_v else measured
     sine = coherent_sine(SAMPLES, CYCLES, LEVEL_DBFS)
     values = [sndr_db(Converter(parameters, seed).convert(sine), CYCLES) for seed in seeds]
     converter = Converter(parameters, seeds.start)
     dnl, inl = dnl_inl_lsb(converter.transitions_v())
     return {"corner": data["corner"], "sndr": values, "dnl": np.abs(dnl).max(),
             "inl": np.abs(inl).max(), "noise_mv": converter.noise_v * 1e3,
-            "drop_v": parameters.drop_v, "gain": parameters.gain, "c_p_ff": parameters.c_p * 1e15,
+            "drop_v": measured.drop_v, "gain": measured.gain, "c_p_ff": measured.c_p * 1e15,
             "tau_ns": parameters.tau_s * 1e9}
 
 
-def corners_main(paths, seeds):
+def corners_main(paths, seeds, noise_v=None):
     print(f"model: SNDR of a {LEVEL_DBFS} dBFS sine, {SAMPLES} samples, {CYCLES} cycles, seeds "
           f"{seeds.start} to {seeds.stop - 1}; DNL and INL of seed {seeds.start}")
+    if noise_v:
+        print(f"model: comparator noise set to {noise_v * 1e3:g} mV rms at the comparator inputs "
+              "in place of equation 14's")
     print("| Corner | SNDR mean (dB) | SNDR min to max (dB) | DNL (LSB) | INL (LSB) | "
-          "Comparator noise (mV rms) | Drop (V) | Gain | C_P (fF) | Tracking (ns) |")
+          "Comparator noise, input-referred (mV rms) | Drop (V) | Gain | C_P (fF) | Tracking (ns) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
     for path in paths:
-        figures = corner_figures(read_record(path), seeds)
+        figures = corner_figures(read_record(path), seeds, noise_v)
         sndr = figures["sndr"]
         print(f"| {figures['corner']} | {np.mean(sndr):.2f} | {min(sndr):.2f} to {max(sndr):.2f} | "
               f"{figures['dnl']:.3f} | {figures['inl']:.3f} | {figures['noise_mv']:.3f} | "
@@ -133,6 +145,8 @@ def main():
     spectrum_parser.add_argument("--cycles", type=int, default=LONG_CYCLES)
     corners_parser = commands.add_parser("corners", help="SNDR at each record's corner")
     corners_parser.add_argument("paths", nargs="+")
+    corners_parser.add_argument("--comparator-noise-mv", type=float,
+                                help="comparator noise at its inputs in place of equation 14's")
     args = parser.parse_args()
 
     try:
@@ -141,7 +155,10 @@ def main():
         elif args.record == "spectrum":
             spectrum_main(args.path, args.samples, args.cycles)
         else:
-            corners_main(args.paths, CORNER_SEEDS)
+            noise = args.comparator_noise_mv
+            if noise is not None and noise <= 0:
+                raise ValueError("the comparator noise must be positive")
+            corners_main(args.paths, CORNER_SEEDS, noise * 1e-3 if noise else None)
     except (MeasurementError, ValueError) as error:
         sys.exit(f"model_records: {error}")
 

@@ -76,3 +76,11 @@ def test_plots_of_a_missing_record_fail(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "plot_model:" in result.stderr
+
+
+def test_comparator_noise_can_be_set_in_place_of_equation_14():
+    from model.converter import Converter
+    parameters = model_records.with_comparator_noise(known_parameters(), 0.5e-3)
+    converter = Converter(parameters, 1, ("comparator_noise",))
+    assert converter.noise_v * converter.attenuation == pytest.approx(0.5e-3, rel=1e-9)
+    assert parameters.drop_v == known_parameters().drop_v
