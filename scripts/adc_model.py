@@ -349,7 +349,10 @@ def levels_deck(header, netlist, cells, levels):
         if line.startswith(".include $ROOT/netlist/rimsar_analog.spice"):
             continue
         body.append(line.replace("$ROOT/build/rimsar_sar_cosim.vvp", "./cosim.vvp"))
-    return "\n".join([lines[0], includes(header, netlist, cells)] + body) + "\n"
+    deck = "\n".join([lines[0], includes(header, netlist, cells)] + body) + "\n"
+    if "$ROOT" in deck:
+        raise MeasurementError("the generator's deck names a project path that adc_model does not replace")
+    return deck
 
 
 # simulation

@@ -234,3 +234,10 @@ def test_assignments_refuse_repeats_and_other_lines(tmp_path):
         path.write_text(text)
         with pytest.raises(MeasurementError):
             adc_model.read_assignments(path)
+
+
+def test_levels_deck_with_an_unknown_project_path_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(adc_model.gen_adc_decks, "deck",
+                        lambda title, levels, logic: "* title\n.include $ROOT/netlist/other.spice\n")
+    with pytest.raises(MeasurementError):
+        adc_model.levels_deck("/run/header.spice", extracted_netlist(tmp_path), "/kit/hd.spice", [0.0])
