@@ -51,6 +51,9 @@ def comparator_offset_v(sigma_v, rng):
 
 
 # time-varying pre-amplifier noise
+# Equation 14 in Section IV of "A 1.2V Dynamic Bias Latch-type Comparator in 65nm CMOS with
+# 0.4mV input noise". Its appendix starts from the pair's noise current 4 q I_CM, the shot
+# noise of both devices, so the variance is that of Di+ minus Di-, as is the gain.
 
 def preamp_output_variance_eq14(drop_v, c_p):
     """E[v_out^2] = 2 q dV_CM / C_P, across Di+ and Di- (differential output)."""
