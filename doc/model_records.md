@@ -30,7 +30,7 @@ The records take too long for CI and are Make targets. Each runs adc_model at it
 
 Note that `signoff sim` exits with 1 at every corner but tt, because the model_agreement row belongs to tt and finds no figure elsewhere. The targets therefore judge a run by its record, which the bench writes only when every block run and the model have finished.
 
-The records below were made with `make model-records` and `make model-plots` on commit b15bb39, on 2026-12-25, after `make setup rtl layout`. Later commits change only this document and the plots' files. The adc_model runs took 3.9 CPU minutes at tt, of which the 16 levels on the transistors took about 3.6, and 0.3 to 0.4 CPU minutes at each other corner.
+The records below were made with `make model-records` and `make model-plots` on commit b15bb39, on 2026-12-25, after `make setup rtl layout`. Later commits change only this document, the plots and a comment in model/converter.py. The adc_model runs took 3.9 CPU minutes at tt, of which the 16 levels on the transistors took about 3.6, and 0.3 to 0.4 CPU minutes at each other corner.
 
 ## SNDR at every corner
 
