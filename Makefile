@@ -88,3 +88,40 @@ crossings:
 
 clean:
 	rm -rf build
+
+# long model records, outside CI
+# Each record file comes from one adc_model run at its corner; the scripts read it.
+MODEL_RUNS := build/model_runs
+MODEL_CORNERS := tt ss_cold ff_hot ff_hot_1v5
+MODEL_SOURCES := scripts/adc_model.py $(wildcard model/*.py) $(wildcard netlist/*.spice) \
+	build/rimsar_sar_cosim.vvp build/layout/rimsar_comparator.gds
+
+.PHONY: model-density model-spectrum model-corners model-records model-plots
+
+build/layout/rimsar_comparator.gds: $(wildcard layout/*.tcl)
+	$(MAKE) layout
+
+# Away from tt, signoff sim exits 1 because model_agreement, a row of tt, finds no
+# figure there, so the record decides: --out empties the run folder first, and the
+# bench writes its record only when every block run and the model have finished.
+$(MODEL_RUNS)/%.json: $(MODEL_SOURCES) build/.setup
+	-signoff sim $(CONFIG) adc_model --corner $* --out $(MODEL_RUNS)/$*
+	cp $(MODEL_RUNS)/$*/spec/adc_model/$*/adc_model.json $@
+
+model-density: $(MODEL_RUNS)/ss_cold.json
+	$(PYTHON) scripts/model_records.py density $<
+
+model-spectrum: $(MODEL_RUNS)/ss_cold.json
+	$(PYTHON) scripts/model_records.py spectrum $<
+
+# The second table puts comp_noise's .noise estimate at tt (0.458 mV rms) in place of
+# equation 14's noise, which counts the input pair alone.
+model-corners: $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner).json)
+	$(PYTHON) scripts/model_records.py corners $^
+	$(PYTHON) scripts/model_records.py corners $^ --comparator-noise-mv 0.458
+
+model-records: model-density model-spectrum model-corners
+
+# draw the model's spectrum, DNL and INL at ss_cold into doc/plots
+model-plots: $(MODEL_RUNS)/ss_cold.json
+	$(PYTHON) scripts/plot_model.py $< doc/plots
