@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation. The first review found R1 to R10, and the plan was fixed before any circuit was drawn. The second review gave the cases C1 to C4, which were checked against the first-cut circuits. The first cut was then read from its waveforms and from each block's shortest bench at the crossings of the operating ranges (D1 to D9), and the plan for drawing the comparator was read by hand calculation (P1 to P8; P5 to P7 concern the model, which is not built yet). The test column names the bench or row that covers each case, or says "pending" where that part is not built yet or its row is not met.
+The plan was reviewed twice before design work, by reading and hand calculation. The first review found R1 to R10, and the plan was fixed before any circuit was drawn. The second review gave the cases C1 to C4, which were checked against the first-cut circuits. The first cut was then read from its waveforms and from each block's shortest bench at the crossings of the operating ranges (D1 to D9), and the plan for drawing the comparator and for the model was read by hand calculation (P1 to P8). The test column names the bench or row that covers each case, or says "pending" where its row is not met.
 
 Findings
 --------
@@ -54,7 +54,7 @@ Findings
      - Code 512 was not centred on zero, and valid pulsed only when data changed
      - minor
      - Code k is centred at (k - 511.5) LSB; valid is high for one cycle after every conversion
-     - tests/test_adc_metrics.py checks the ideal code at 0 and at plus and minus half an LSB; the logic bench is pending
+     - tests/test_adc_metrics.py checks the ideal code at 0 and at plus and minus half an LSB; logic_bench checks that valid is high for exactly one cycle a conversion
    * - R9
      - The tt Liberty gives about 41 fJ a cycle for each flip-flop, about 35 uW for the logic alone
      - minor
@@ -123,8 +123,8 @@ Findings
    * - D8
      - The bit under test floats during its own comparison
      - minor
-     - None now; the model's capacitor mismatch is to show whether it grows
-     - pending (key model)
+     - None. The model takes its capacitor weights from an AC run of the DAC with every bit held, so it does not show this case
+     - levels_error and corner_levels_error on the transistors
    * - D9
      - Noise rises above 0.5 mV at 85 C
      - minor
@@ -150,6 +150,21 @@ Findings
      - serious
      - comp_memory prints the nominal threshold; a project row holds the systematic offset to 0.5 mV
      - systematic_offset; planted fault tests/faults/dip_jog.patch
+   * - P5
+     - ss_cold: the MSB bank one unit short on both sides passes the SNDR row. The plan put it near 58 dB; the model gives 56.0 to 56.1 dB over five seeds, with codes 511 and 512 missing
+     - minor
+     - Project rows hold the model's DNL and INL at ss_cold to 0.5 LSB, from the capacitor weights that adc_model's AC run of the DAC gives
+     - model_dnl and model_inl (adc_model at ss_cold); planted fault tests/faults/msb_short.patch, caught by model_dnl (0.995 LSB)
+   * - P6
+     - 1 mV of systematic offset counted in the SNDR lowers it to about 54.6 dB
+     - minor
+     - The SNDR leaves the DC bin out
+     - tests/test_model.py (a sine with 40 LSB of DC gives the SNDR of its white noise alone)
+   * - P7
+     - The sndr row runs without samples, so its run draws no mismatch
+     - minor
+     - adc_model draws the capacitor mismatch for a fixed seed from the kit's cap_mim_m3_1 mismatch parameter (sw_mm_cmim, 0.0047), and draws the comparator offset for a fixed seed from a typed-in sigma, 3.11 mV from comp_mismatch at ss_cold on the extracted comparator, with its source named
+     - adc_model prints the drawn offset and the DNL and INL of the drawn weights
    * - P8
      - Analog configurations would copy the corners by hand
      - minor
