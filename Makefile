@@ -6,7 +6,7 @@ CELL_CONFIGS := signoff/rimsar_preamp.toml signoff/rimsar_latch.toml signoff/rim
 JOBS ?= $(shell nproc)
 LEVELS_RUN := build/signoff/rimsar.sim.adc_levels/spec/adc_levels/tt
 
-.PHONY: all setup rtl synth decks levels test pytest signoff crossings layout plots clean
+.PHONY: all setup rtl flow decks levels test pytest signoff crossings layout plots clean
 
 all: levels
 
@@ -17,18 +17,15 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# build the logic for co-simulation and for the power bench
+# build the logic for co-simulation
 rtl: build/rimsar_sar_cosim.vvp
 build/rimsar_sar_cosim.vvp: rtl/rimsar_sar_cosim.sv rtl/rimsar_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ rtl/rimsar_sar_cosim.sv rtl/rimsar_sar.sv
 
-synth: build/rimsar_sar.spice
-build/rimsar_sar.v: rtl/rimsar_sar.sv scripts/synth.tcl
-	mkdir -p build
-	yosys -q -l build/synth.log -c scripts/synth.tcl
-build/rimsar_sar.spice: build/rimsar_sar.v scripts/gate_spice.py
-	$(PYTHON) scripts/gate_spice.py build/rimsar_sar.v $@
+# route the logic with the stock flow, print its figures and write its netlist for the power bench
+flow:
+	flow/run.sh
 
 # regenerate the generated netlists and decks
 decks:
@@ -41,7 +38,7 @@ levels: setup rtl layout
 	@echo "codes of the 16 levels (level_v code):"
 	@cat $(LEVELS_RUN)/codes.txt
 
-test: setup rtl synth layout pytest signoff
+test: setup rtl flow layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
