@@ -21,6 +21,19 @@ CONTROLS = (["smp", "top", "vc", "cmp_en"] + [f"bs{bit}" for bit in BITS]
             + [f"up{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS])
 DATA = [f"data{bit}" for bit in range(9, -1, -1)]
 
+# The routed netlist lists its ports in this order, which scripts/flow_netlist.py checks.
+LOGIC_PORTS = ([f"bs[{bit}]" for bit in range(1, 10)] + ["clk", "cmp_en"]
+               + [f"data[{bit}]" for bit in range(10)] + [f"dn[{bit}]" for bit in range(1, 10)]
+               + ["q", "qb", "rst_n", "smp", "top"] + [f"up[{bit}]" for bit in range(1, 10)]
+               + ["valid", "vc", "VSS", "VDD"])
+SR_NODES = {"q": "q_a", "qb": "qb_a"}
+SUPPLY_NODES = {"VSS": "0", "VDD": "vddd"}
+
+# Input pins that the routed logic hangs on the SR outputs, with their capacitance
+# in the tt Liberty. scripts/flow_netlist.py checks the cells against the netlist.
+SR_LOADS = {"q": ("sky130_fd_sc_hd__clkdlybuf4s15_1", "A", 2.199), "qb": None}
+SR_WIRE_FF = 2.0
+
 
 def centre_v(code):
     return (code - (CODES / 2 - 0.5)) * LSB_V
@@ -72,6 +85,15 @@ def wrap(words, prefix="+ "):
     return [prefix + " ".join(words[start:start + 10]) for start in range(0, len(words), 10)]
 
 
+def logic_node(port):
+    """Deck node on a port of the routed logic: bs[3] is bs3, the SR outputs and supplies by name."""
+    if port in SR_NODES:
+        return SR_NODES[port]
+    if port in SUPPLY_NODES:
+        return SUPPLY_NODES[port]
+    return port.replace("[", "").replace("]", "")
+
+
 def deck(title, levels, logic):
     conversions = len(levels)
     stop_ns = START_NS + conversions * CONVERSION_NS + READ_NS + 50
@@ -80,7 +102,7 @@ def deck(title, levels, logic):
              ".include $ROOT/netlist/rimsar_comparator.spice",
              ".include $ROOT/netlist/rimsar_analog.spice"]
     if logic == "transistors":
-        lines.append(".include $ROOT/build/rimsar_sar.spice")
+        lines.append(".include $ROOT/build/flow/rimsar_sar.spice")
     lines += ["",
               "* supplies and references",
               "vdda vdda 0 {vdd}",
@@ -107,13 +129,18 @@ def deck(title, levels, logic):
     lines += wrap(CONTROLS)
     lines += ["+ q_a qb_a vdda 0 rimsar_analog",
               "",
-              "* SR outputs to the logic rail",
-              "* Port q is driven from the inverter on qb, so the logic sees q with the latch's polarity.",
-              "xinv_q qb_a 0 0 vddd vddd q sky130_fd_sc_hd__inv_1",
-              "xinv_qb q_a 0 0 vddd vddd qb sky130_fd_sc_hd__inv_1",
-              "cw_q q 0 2f $ wire to the logic",
-              "cw_qb qb 0 2f $ wire to the logic",
-              "",
+              "* SR outputs to the logic's pins",
+              f"cw_q q_a 0 {SR_WIRE_FF:g}f $ wire to the logic",
+              f"cw_qb qb_a 0 {SR_WIRE_FF:g}f $ wire to the logic"]
+    if logic == "cosim":
+        lines.append("* The bridges load nothing, so the pins of the routed logic are added from the tt Liberty.")
+        for port, load in SR_LOADS.items():
+            if load:
+                cell, pin, cap_ff = load
+                lines.append(f"cpin_{port} {SR_NODES[port]} 0 {cap_ff:g}f $ pin {pin} of {cell}")
+            else:
+                lines.append(f"* The routed logic connects {port} to no cell.")
+    lines += ["",
               "* SAR logic"]
     if logic == "cosim":
         digital = [f"d{name}" for name in CONTROLS + DATA + ["valid"]]
@@ -121,14 +148,15 @@ def deck(title, levels, logic):
                   ".model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=0.2n fall_delay=0.2n",
                   ".model from_logic dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1f t_rise=0.2n t_fall=0.2n",
                   '.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rimsar_sar_cosim.vvp"] delay=0',
-                  "ain [clk rst_n q qb] [dclk drst_n dq dqb] to_logic",
+                  "ain [clk rst_n q_a qb_a] [dclk drst_n dq dqb] to_logic",
                   "asar [dclk drst_n dq dqb]"]
         lines += wrap(["["] + digital + ["]", "sar"])
         lines.append("aout")
         lines += wrap(["["] + digital + ["]", "["] + CONTROLS + DATA + ["valid", "]", "from_logic"])
     else:
-        lines.append("xsar clk rst_n q qb")
-        lines += wrap(CONTROLS + DATA + ["valid", "vddd", "0", "rimsar_sar"])
+        lines.append("* The ports follow the routed netlist's order, which scripts/flow_netlist.py checks.")
+        lines.append("xsar")
+        lines += wrap([logic_node(port) for port in LOGIC_PORTS] + ["rimsar_sar"])
 
     lines += ["",
               ".control",

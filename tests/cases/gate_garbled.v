@@ -1,9 +1,0 @@
-// gate_spice test netlist, cut short
-
-module small(a, y);
-  input a;
-  output y;
-  sky130_fd_sc_hd__inv_1 _1_ (
-    .A(a),
-    .Y(y
-endmodule
