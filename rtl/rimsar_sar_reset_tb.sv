@@ -21,57 +21,7 @@ module rimsar_sar_reset_tb;
   wire  [9:0] data;
   wire        valid;
 
-`ifdef NETLIST
-  // Connect the synthesised netlist, whose vector ports are split into bits
-  rimsar_sar dut (
-      .clk      (clk),
-      .rst_n    (rst_n),
-      .q        (q),
-      .qb       (qb),
-      .smp      (smp),
-      .top      (top),
-      .vc       (vc),
-      .cmp_en   (cmp_en),
-      .\bs[1]   (bs[1]),
-      .\bs[2]   (bs[2]),
-      .\bs[3]   (bs[3]),
-      .\bs[4]   (bs[4]),
-      .\bs[5]   (bs[5]),
-      .\bs[6]   (bs[6]),
-      .\bs[7]   (bs[7]),
-      .\bs[8]   (bs[8]),
-      .\bs[9]   (bs[9]),
-      .\up[1]   (up[1]),
-      .\up[2]   (up[2]),
-      .\up[3]   (up[3]),
-      .\up[4]   (up[4]),
-      .\up[5]   (up[5]),
-      .\up[6]   (up[6]),
-      .\up[7]   (up[7]),
-      .\up[8]   (up[8]),
-      .\up[9]   (up[9]),
-      .\dn[1]   (dn[1]),
-      .\dn[2]   (dn[2]),
-      .\dn[3]   (dn[3]),
-      .\dn[4]   (dn[4]),
-      .\dn[5]   (dn[5]),
-      .\dn[6]   (dn[6]),
-      .\dn[7]   (dn[7]),
-      .\dn[8]   (dn[8]),
-      .\dn[9]   (dn[9]),
-      .\data[0] (data[0]),
-      .\data[1] (data[1]),
-      .\data[2] (data[2]),
-      .\data[3] (data[3]),
-      .\data[4] (data[4]),
-      .\data[5] (data[5]),
-      .\data[6] (data[6]),
-      .\data[7] (data[7]),
-      .\data[8] (data[8]),
-      .\data[9] (data[9]),
-      .valid    (valid)
-  );
-`else
+  // The routed netlist keeps the vector ports, so one instance serves both views.
   rimsar_sar dut (
       .clk   (clk),
       .rst_n (rst_n),
@@ -87,7 +37,6 @@ module rimsar_sar_reset_tb;
       .data  (data),
       .valid (valid)
   );
-`endif
 
   int     unknown = 0;
   int     edges = 0;

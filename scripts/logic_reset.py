@@ -9,13 +9,13 @@ from logic_sim import ROOT, SimulationError, read_record, simulate, work_folder 
 
 BENCH = ROOT / "rtl" / "rimsar_sar_reset_tb.sv"
 RTL = ROOT / "rtl" / "rimsar_sar.sv"
-NETLIST = ROOT / "build" / "rimsar_sar.v"
+NETLIST = ROOT / "build" / "flow" / "results" / "sky130hd" / "rimsar_sar" / "base" / "6_final.v"
 CELL_MODELS = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 SUMMARY = r"logic_reset: (\d+) edges checked, (\d+) unknown outputs"
 
 # The kit's functional cell models, with a 1 ns clock-to-output delay on every
 # flip-flop so that no flip-flop races the next one on a shared clock edge.
-NETLIST_DEFINES = ("NETLIST", "FUNCTIONAL", "UNIT_DELAY=#1")
+NETLIST_DEFINES = ("FUNCTIONAL", "UNIT_DELAY=#1")
 
 
 def report(text):
@@ -37,12 +37,11 @@ def cell_models():
 
 
 def netlist_sources():
-    """The reset test, the synthesised netlist and the cell models."""
+    """The reset test, the routed netlist and the cell models."""
     if not NETLIST.is_file():
-        raise SimulationError(f"{NETLIST.relative_to(ROOT)} is missing: run make synth")
+        raise SimulationError(f"{NETLIST.relative_to(ROOT)} is missing: run make flow")
     if NETLIST.stat().st_mtime < RTL.stat().st_mtime:
-        print("logic_reset: note: build/rimsar_sar.v is older than rtl/rimsar_sar.sv",
-              file=sys.stderr)
+        raise SimulationError(f"{NETLIST.relative_to(ROOT)} is older than rtl/rimsar_sar.sv: run make flow")
     return [BENCH, NETLIST] + cell_models()
 
 
@@ -53,7 +52,7 @@ def main():
         print(f"logic_reset: simulating rimsar_sar in {folder}", file=sys.stderr)
         _, cases = report(simulate("logic_reset_rtl", [BENCH, RTL], folder))
         unknown["rtl"] = cases
-        print("logic_reset: simulating build/rimsar_sar.v on the kit's cell models",
+        print("logic_reset: simulating the routed netlist on the kit's cell models",
               file=sys.stderr)
         _, cases = report(simulate("logic_reset_netlist", netlist_sources(), folder,
                                    NETLIST_DEFINES))
