@@ -73,7 +73,7 @@ Findings
    * - C2
      - An inverter that exists only in the bench can reverse q between the latch and the logic
      - serious
-     - The decks drive port q from the inverter on qb and port qb from the inverter on q, so the logic sees the latch's polarity; the power run, with the synthesised logic, must also convert
+     - The decks connect the SR outputs straight to the logic's q and qb pins, with no inverter between; the power run, with the routed logic as transistors, must also convert
      - adc_power prints max_error_lsb (row power_codes, 1 LSB at tt)
    * - C3
      - The preamp and latch drawn as separate cells leave the dip and din routes in no netlist
@@ -192,5 +192,9 @@ Departures from the plan
      - A NOR SR latch driven straight from the latch nodes loaded them unequally and gave an offset that followed the previous decision.
    * - The vss switches of the DAC are sized to the resistance of the vrefp switches
      - The comparator's common-mode kick otherwise turns into a differential error of over 1 LSB at codes near either end of the range.
+   * - The SR outputs drive the logic's input pins directly, with no kit inverter between them
+     - The specification has the SR outputs drive the logic directly. A bench-only inverter also hid the polarity of q (C2). The co-simulated decks load q with the input capacitance of the routed logic's first cell (clkdlybuf4s15_1, 2.2 fF at tt) and 2 fF of wire.
+   * - adc_power converts three levels, not four, and runs the routed logic
+     - The routed logic from the stock flow, written by write_cdl with each net's extracted capacitance added, takes about 8 CPU minutes a conversion as transistors. One conversion settles the plates and the power is measured over the next two.
    * - Every bench runs with reltol 1e-4
      - At the default 1e-3 the floating top plates drift by about 1 mV, half an LSB.

@@ -97,3 +97,15 @@ Time reversal in the Icarus shim
 
 Decisions lost in the simulator's tolerance
    With the default reltol of 1e-3 the top plates drifted by about 1 mV, so codes changed by up to 2 between runs that differed only in time step. The converter decks set reltol to 1e-4.
+
+Power run past its time-out
+   With the routed logic in place of the synthesised netlist, adc_power took 32.4 CPU minutes for four conversions and first stopped at signoff's 30-minute time-out. The routed logic has 2,892 transistors, a clock tree and 562 fF of extracted wire, and a run without the logic takes 6 s of the 295 s that the first 700 ns cost, so the logic sets the time. Neither reltol 1e-3 (20% faster) nor a larger maximum step (slower) helped enough. The bench now converts three levels, one to settle the plates and two that the power is measured over, and its time-out is 60 minutes.
+
+SAR logic
+---------
+
+Clock tree and hold buffers of the routed logic
+   The stock flow's defaults built a clkbuf_16 clock tree, about 30 uW at 16 MHz by OpenSTA's estimate at tt, and added 32 hold buffers to a block that runs with a 62.5 ns period. The tree is now built from clkbuf_4, with a hold uncertainty of 0.05 ns and a hold margin of 0.1 ns. Two hold buffers remain, the tree takes about 18 uW, and the hold slack is 0.451 ns at the slow corner and 0.142 ns at the fast one.
+
+Slack script that read the wrong parasitics
+   flow/slack.tcl handed read_spef a list of ports. read_sdc runs the SDC in the script's own scope, and the SDC's variable results overwrote the script's own. The script now takes its inputs from the environment only.
