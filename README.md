@@ -13,16 +13,16 @@ rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 (sky130A, s
 
 ## Results
 
-The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC, drivers and logic are transistor netlists with junction areas and estimated wire loads. The Source column says which a figure comes from. Every figure comes from the run of `.ci/run` on a clean clone of commit 3dce0ac, made on 2026-12-25: its `make test` runs `signoff run -j 8 signoff/rimsar.toml` for the converter rows, with its table left in build/signoff/rimsar/spec/table.md, and `signoff run -j 1` of signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml beside it for the cell rows. Later commits change only documents.
+The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC and drivers are transistor netlists with junction areas and estimated wire loads, and the logic is routed by the stock OpenROAD flow. The model's rows come from the Python model in model/, whose parameters the adc_model bench takes from block runs at the row's corner. The Source column says where each figure comes from. Every figure comes from the run of `.ci/run` on a clean clone of commit 9db30d1, made on 2026-12-25, which passed with SIGNOFF OPEN (every failure on signoff/pending) and SIGNOFF PASS for the three drawn cells: its `make test` runs `signoff run -j 8 signoff/rimsar.toml` for the converter rows, with its table left in build/signoff/rimsar/spec/table.md, and `signoff run -j 1` of signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml beside it for the cell rows. Later commits give the kick row its three attempt records (doc/attempts/) and change documents, and leave every bench and netlist as it was. doc/datasheet.md gives the error budget and the characteristics.
 
 | Row | Limit | Result | Source | Corners | Bench |
 |---|---|---|---|---|---|
 | levels_error: 16 DC levels, code error with offset removed | at most 1 LSB | 0.00002 LSB | extracted comparator | tt | adc_levels |
-| corner_levels_error: code error with offset removed | at most 1 LSB | 0.25 LSB at each corner (the half-LSB levels sit 0.25 LSB from a code centre) | extracted comparator | tt, ss_cold, ff_hot, ff_hot_1v5 | adc_corners |
+| corner_levels_error: code error with offset removed | at most 1 LSB | 0.25 LSB at each corner (the quarter- and half-LSB levels sit 0.25 LSB from a code centre) | extracted comparator | tt, ss_cold, ff_hot, ff_hot_1v5 | adc_corners |
 | missing_codes: codes missing in the half-LSB sweeps | 0 | 0 at each corner | extracted comparator | all four | adc_corners |
-| power at 1 MS/s, logic as kit transistors | at most 100 uW | 32.5 uW | extracted comparator | tt | adc_power |
-| power_codes: code error of the power run | at most 1 LSB | 1 LSB | extracted comparator | tt | adc_power |
-| decision_time, 0.5 mV past each sample's offset | at most 15 ns | 9.2 to 11.3 ns over 40 samples | extracted | ss_cold | comp_mismatch |
+| power at 1 MS/s, routed logic as kit transistors | at most 100 uW | 51.3 uW (vdda 7.1, vddd 42.2, vrefp 2.0) | extracted comparator | tt | adc_power |
+| power_codes: code error of the power run | at most 1 LSB | 0 LSB | extracted comparator | tt | adc_power |
+| decision_time, 0.5 mV past each sample's offset | at most 15 ns | 9.16 to 11.31 ns over 40 samples | extracted | ss_cold | comp_mismatch |
 | offset_sigma | at most 8 mV (stretch 4 mV) | 3.11 mV, 40 samples | extracted | ss_cold | comp_mismatch |
 | input_noise, estimate from .noise at frozen operating points | at most 0.5 mV rms | 0.458 mV rms (C_P 17.0 fF, gain 11.1) | extracted | tt | comp_noise |
 | energy per comparison, 1 mV input | at most 150 fJ (stretch 80 fJ) | **missed**: 267.9 fJ (comparator 201.6, clock gate 66.2) | extracted | tt | comp_energy |
@@ -31,11 +31,23 @@ The comparator is drawn (layout/) and every comparator and converter bench simul
 | systematic_offset | at most 0.5 mV | 0.002 to 0.081 mV | extracted | all four | comp_memory |
 | input_error: voltage across the capacitors when the top switch opens | at most 0.25 LSB | 0.012 LSB worst | schematic | all four | input_path |
 | dac_error: top plate 20 ns after the MSB and MSB-1 moves | at most 0.25 LSB | 0.0025 LSB worst | schematic | all four | dac_step |
+| sndr: -0.5 dBFS sine, DC bin left out | at least 56 dB | 60.73 dB | model | ss_cold | adc_model |
+| model_dnl and model_inl: capacitor weights from the DAC run | at most 0.5 LSB | 0.020 and 0.033 LSB | model | ss_cold | adc_model |
+| model_agreement: 16 levels within 1 LSB of the transistors | at least 15 | 16 | model and extracted comparator | tt | adc_model |
+| logic_bench: failures of the self-checking testbench | 0 | 0 of 309 conversions | RTL in Icarus | once | logic_bench |
+| logic_reset: unknown outputs after reset | 0 | 0, RTL and routed netlist | Icarus | once | logic_reset |
+| flow_drc and flow_antenna: routing and antenna violations | 0 | 0 and 0 | routed logic | once | logic_flow |
+| setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 | 2.346 and 0.451 ns | routed logic | once | logic_flow |
+| setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 | 3.977 and 0.142 ns | routed logic | once | logic_flow |
 | preamp_drop_margin: drop at ss_cold beyond the latch inputs' threshold | at least 0.2 V | 0.461 V | extracted preamp | ss_cold | preamp_drop |
 | latch_decision_time | at most 8 ns | 7.64 ns | extracted latch | ss_cold | latch_decision |
 | comparator_delay_time | at most 15 ns | 6.71 ns | extracted comparator | ss_cold | comparator_delay |
 
-The missed rows, the crossings that missed a row (doc/crossings.md), and the parts not yet built are listed in signoff/pending, which CI prints. doc/failures.rst records the attempts made on each missed row.
+The four planted faults are each caught by their row: bit 1 left on the bus (tests/faults/bit1_on_bus.patch) by missing_codes, a one-sided jog on dip in the layout (dip_jog.patch) by systematic_offset, the MSB bank one unit short (msb_short.patch) by model_dnl, and the comparator clock enabled for nine cycles (cmp_en_nine.patch) by logic_bench.
+
+The two missed rows and the crossings that missed a row (doc/crossings.md) are listed in signoff/pending, which CI prints, with the attempts that doc/failures.rst records. The kick row names its three attempt records (doc/attempts/) and may stand at a release. The energy row is a locked row of the specification, which cannot name them, so it stops a release.
+
+A release run, `signoff run --release signoff/rimsar.toml`, was made once on a clean clone of 4367a9a after `make setup rtl flow layout`, beside another run of `.ci/run` on the same machine. It ended with `SIGNOFF FAIL rimsar (not signed off): 1 passed; failed: spec`, with the planted faults 4 of 4 caught. In it the spec check failed on energy and on kick, each with its pending reason, so the kick's out_of_reach records did not let it stand at the release either. That `.ci/run` beside it did not pass, because one ngspice run (input_path at ss_cold) was killed (exit code -9) while the two runs shared the machine.
 
 ## Layout
 
@@ -68,7 +80,7 @@ One LSB is 1.953 mV differential. Temperature runs from 0 to 85 C.
 
 | clk rising edge | Event |
 |---|---|
-| 0 | Every bit returns to the bus, smp and top close, and the bus tracks the input |
+| 0 | Every bit returns to the bus and top closes; smp closes at the falling edge, and the bus then tracks the input |
 | 4 | top opens, which is the sampling instant; smp opens at the next falling edge |
 | 5 | The bus switch to vcm closes; cmp_en rises at the falling edge |
 | 6 to 15 | The comparator decides one bit in each high phase, the register captures q at the falling edge, and the bit's capacitors leave the bus for vrefp or vss |
@@ -81,10 +93,19 @@ You need the tools of this machine: ngspice 45 with d_cosim, Icarus Verilog with
 ```
 make          # set up, build the logic, convert the 16 levels at tt and print the codes
 make test     # set up, build, run the pytest tests, then signoff run signoff/rimsar.toml
-make flow     # route the SAR logic with the stock OpenROAD flow and print its violations and slack
 ```
 
-`make` takes about 4 minutes and `make test` about 26 minutes on 8 cores: the benches take about 18, of which adc_power takes 15, and the two planted faults about 8. `make test` also signs off the three drawn cells, each with its own configuration (signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml), beside the converter. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`. `make crossings` runs each block's shortest bench at the crossings of the operating ranges, outside CI, and writes doc/crossings.md.
+`make` takes about 4 minutes. `make test` took 34 minutes on 8 cores in that run: about 3 minutes to build, 19.5 for the benches, in which adc_power takes about 19, and 13 for the four planted faults, in which the bit-1 fault reruns adc_corners at every corner. That is over the 30-minute aim, because the power run simulates the routed logic as transistors. `make test` also signs off the three drawn cells, each with its own configuration (signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml), beside the converter. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`.
+
+These targets run what is too long for CI or is needed only now and then.
+
+| Target | What it does |
+|---|---|
+| `make flow` | Routes the SAR logic with the stock OpenROAD flow, prints its violations and slack, and writes the netlist that adc_power runs |
+| `make logic` | Runs the logic testbench and the reset test |
+| `make model-records` | Runs the model's code-density DNL and INL, its long spectrum and its SNDR at every corner, and prints what doc/model_records.md records |
+| `make model-plots`, `make plots` | Redraw the model's plots, the comparator layout and its decision time against input in doc/plots |
+| `make crossings` | Runs each block's shortest bench at the crossings of the operating ranges and writes doc/crossings.md |
 
 ## Files
 
@@ -98,6 +119,7 @@ make flow     # route the SAR logic with the stock OpenROAD flow and print its v
 | scripts/ | Measurements, the flow's report reader and netlist writer, and the generators of the drivers and converter decks |
 | signoff/ | rimsar.toml, one configuration for each drawn cell, the copies of the specification's limits and corners, and pending |
 | tests/ | pytest tests, their cases, and the planted faults |
-| doc/ | Design review, design failures, the crossing runs, and plots |
+| model/ | The converter model: its error sources, each as its equation, and the SNDR, DNL and INL measures |
+| doc/ | Datasheet, design review, design failures with the kick's attempt records, the crossing runs, the model's long records, and plots |
 
 rimsar_drivers and the three converter decks are generated by scripts/gen_drivers.py and scripts/gen_adc_decks.py. The routed logic and its SPICE netlist are built under build/flow and never committed.

@@ -1,0 +1,160 @@
+# rimsar datasheet
+
+rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 for supply-droop and thermal-sense telemetry. The input is sampled on the bottom plates of a binary-weighted cap_mim_m3_1 array of 4.74 pF a side (at tt). The bottom plates then switch around the 0.5 V mid-reference, so the top plates keep their 1.0 V common mode while a dynamic-bias latch-type comparator resolves one bit a clock cycle. A SAR register on sky130_fd_sc_hd, routed with the stock OpenROAD flow, runs the conversion from a 16 MHz clock, 16 cycles a conversion.
+
+Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The comparator is drawn and extracted (capacitance only). The sampler, the capacitor array and the drivers are schematics with junction areas and estimated wire loads, and the logic is the routed netlist with its extracted wire capacitance. Unless a row says otherwise, a figure comes from the run of `.ci/run` on a clean clone of commit 9db30d1 that the README names, whose `signoff run` leaves its table in build/signoff/rimsar/spec/table.md.
+
+## Error budget
+
+The budget comes from the converter model (model/), whose parameters adc_model takes from block runs at the same corner: an AC run of the DAC for the capacitor weights and the top-plate capacitance, a transient of the extracted comparator on the DAC's capacitance for the pre-amplifier's common-mode drop, gain and load capacitance, and a transient of the sampler and DAC for the tracking time constant. Every noise figure is input-referred and differential. The SNDR is that of a -0.5 dBFS coherent sine of 1637 cycles in 16384 samples, with seed 1 and the DC bin left out.
+
+| Source | Model term | ss_cold | tt |
+|---|---|---|---|
+| Quantization | LSB / sqrt(12) | 0.564 mV rms (84.4%) | 0.564 mV rms (81.6%) |
+| Pre-amplifier noise | sqrt(2q dV_CM / C_P) / A_V, over the top plates' attenuation | 0.235 mV rms (14.9%) | 0.259 mV rms (17.6%) |
+| kT/C sampling noise | sqrt(kT / C_top,p + kT / C_top,n) | 0.037 mV rms (0.33%) | 0.043 mV rms (0.44%) |
+| Capacitor mismatch | kit's sw_mm_cmim, one draw a bank | 0.035 mV rms (0.32%) | 0.036 mV rms (0.33%) |
+| Input-path settling | exp(-T_track / tau) of the step from the previous sample | 0.005 mV rms (0.01%) | below 0.001 mV rms |
+| Comparator offset | one draw of sigma 3.11 mV | DC only, left out | DC only, left out |
+| **SNDR** | | **60.73 dB** (limit 56 dB) | **60.57 dB** |
+
+The shares are those of each source alone on top of quantization. The block-run parameters behind the budget are these.
+
+| Parameter | ss_cold | tt | Block run |
+|---|---|---|---|
+| Common-mode drop of the preamp outputs when the latch fires, dV_CM | 0.525 V | 0.414 V | comparator, extracted |
+| Preamp load capacitance, C_P | 18.0 fF | 17.0 fF | comparator, extracted |
+| Preamp gain at the firing, A_V | 13.4 | 11.1 | comparator, extracted |
+| Top-plate capacitance a side, C_top | 5.90 pF | 4.87 pF | DAC, schematic |
+| Unit capacitor mismatch | 0.209% | 0.219% | kit parameter read by the DAC run |
+| Tracking time constant, tau (218.75 ns of tracking) | 19.3 ns | 2.4 ns | sampler and DAC, schematic |
+
+Equation 14 of "A 1.2V Dynamic Bias Latch-type Comparator in 65nm CMOS with 0.4mV input noise" (Section IV) counts only the input pair. The estimate from .noise at frozen operating points (comp_noise), which counts every device, is 0.458 mV at tt, against 0.252 mV from equation 14 at the same comparator inputs. With 0.458 mV in place of equation 14's term, the model gives 59.1 dB at every corner (doc/model_records.md), which still meets the 56 dB limit.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| vinp, vinn | input | vdda | Differential input, each 0 to 1.0 V around 0.5 V; full scale is 2 Vpp differential |
+| vrefp | input | vdda | 1.0 V reference, also the top-plate reset level |
+| vcm | input | vdda | 0.5 V mid-reference |
+| clk | input | vddd | 16 MHz conversion clock, 50% duty |
+| rst_n | input | vddd | Asynchronous reset, active low |
+| data[9:0] | output | vddd | Result in offset binary; code k is centred at (k - 511.5) LSB, so zero input is the 511/512 transition |
+| valid | output | vddd | High for one clock cycle after every conversion, when data updates |
+| vdda | supply | | Analog rail, 1.5 to 1.8 V |
+| vddd | supply | | Logic rail, 1.62 to 1.98 V |
+| vss | supply | | Common ground |
+
+One LSB is 1.953 mV differential. The converter is characterised from 0 to 85 C.
+
+The block was simulated with these source impedances, and you should run the converter benches again before you drive it from other sources: 100 ohm on each input, 50 ohm on each reference, and 50 ohm with 0.2 ns edges on the clock. The references have no decoupling inside the block.
+
+## Timing
+
+A conversion takes 16 cycles of clk. The input is tracked from the falling edge of the first cycle and sampled at the fourth rising edge, when the top plates open.
+
+| clk rising edge | Event |
+|---|---|
+| 0 | Every bit returns to the bus and top closes; smp closes at the falling edge, and the bus then tracks the input |
+| 4 | top opens, which is the sampling instant; smp opens at the next falling edge |
+| 5 | The bus switch to vcm closes; cmp_en rises at the falling edge |
+| 6 to 15 | The comparator decides one bit in each high phase, the register captures the decision at the falling edge, and the bit's capacitors leave the bus for vrefp or vss |
+| 16 (next 0) | data and valid update |
+
+The input is tracked for 218.75 ns, and the result follows the sampling instant by 12 cycles (750 ns). After rst_n is released, data reads 0 and valid stays low until the first conversion ends.
+
+The comparator must decide within the clock's high phase (31.25 ns). The routed logic captures its decision at the falling edge and meets the timing with a 5% derate at both Liberty corners.
+
+| Timing figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| Comparator clock to decision, 0.5 mV past each sample's offset | 9.16 to 11.31 ns over 40 samples | at most 15 ns | extracted, ss_cold | comp_mismatch |
+| Comparator clock to q, 2 mV input, clocks driven directly | 6.71 ns | at most 15 ns | extracted, ss_cold | comparator_delay (signoff/rimsar_comparator.toml) |
+| Setup slack, ss_100C_1v60 | 2.346 ns | at least 0 | routed logic | logic_flow |
+| Hold slack, ss_100C_1v60 | 0.451 ns | at least 0 | routed logic | logic_flow |
+| Setup slack, ff_n40C_1v95 | 3.977 ns | at least 0 | routed logic | logic_flow |
+| Hold slack, ff_n40C_1v95 | 0.142 ns | at least 0 | routed logic | logic_flow |
+
+![Comparator decision time against input](plots/decision_time.png)
+
+The plot comes from `make plots` (scripts/plot_decision.py), which runs comparator_delay of signoff/rimsar_comparator.toml on the extracted comparator at ss_cold and tt across the input on commit 22d2097.
+
+## Characteristics
+
+| Parameter | Conditions | Value | Limit | Source | Corner | Run |
+|---|---|---|---|---|---|---|
+| Resolution | | 10 bits | | | | |
+| Conversion rate | 16 MHz clock | 1 MS/s | | | | |
+| Input range | differential | 2 Vpp | | | | |
+| SNDR, -0.5 dBFS sine | DC bin left out, seed 1 | 60.73 dB | at least 56 dB | model | ss_cold | adc_model |
+| SNDR, -0.5 dBFS sine | DC bin left out, seed 1 | 60.57 dB | | model | tt | adc_model |
+| SNDR, -0.5 dBFS sine | mean of seeds 1 to 10 | 60.52 to 60.74 dB | | model | all four | make model-corners on b15bb39 |
+| SFDR and THD, -0.5 dBFS sine | 1048576 samples | 87.7 dB and -93.8 dB | | model | ss_cold | make model-spectrum on b15bb39 |
+| DNL, capacitor weights | mismatch drawn for seed 1 | 0.020 LSB | at most 0.5 LSB | model | ss_cold | adc_model |
+| INL, capacitor weights, end-point line | mismatch drawn for seed 1 | 0.033 LSB | at most 0.5 LSB | model | ss_cold | adc_model |
+| DNL and INL, code density | seeds 1 to 5 | 0.023 to 0.042 LSB and 0.028 to 0.072 LSB | | model | ss_cold | make model-density on b15bb39 |
+| Code error of 16 DC levels, offset removed | | 0.00002 LSB | at most 1 LSB | extracted comparator | tt | adc_levels |
+| Code error of DC levels near both ends and at half-LSB steps, offset removed | | 0.25 LSB | at most 1 LSB | extracted comparator | all four | adc_corners |
+| Missing codes in the half-LSB sweeps | codes 508 to 515 | 0 | 0 | extracted comparator | all four | adc_corners |
+| Model against transistors | 16 DC levels | 16 of 16 agree within 1 LSB | at least 15 | model and extracted comparator | tt | adc_model |
+| Power, both rails and the references | 1 MS/s | 51.3 uW (vdda 7.08, vddd 42.2, vrefp 1.95, vcm 0.03) | at most 100 uW | extracted comparator, routed logic as transistors | tt | adc_power |
+| Code error of the power run, offset removed | codes 100, 400 and 700 | 0 LSB | at most 1 LSB | extracted comparator, routed logic as transistors | tt | adc_power |
+| Comparator offset sigma | 40 samples | 3.11 mV | at most 8 mV (stretch 4 mV) | extracted | ss_cold | comp_mismatch |
+| Comparator input noise | .noise at frozen operating points | 0.458 mV rms (C_P 17.0 fF, gain 11.1) | at most 0.5 mV | extracted | tt | comp_noise |
+| Comparator energy per comparison | 1 mV input | 267.9 fJ (comparator 201.6, clock gate 66.2) | **missed**: at most 150 fJ (stretch 80 fJ) | extracted | tt | comp_energy |
+| Comparator kick on the top plates | codes 24 and 1000 | 0.26 (ss_cold) to 0.68 LSB (tt) | **missed**: at most 0.25 LSB | extracted comparator | all four | comp_kick |
+| Comparator memory | after a 0.5 V comparison of either polarity | 0.002 to 0.031 mV | at most 0.1 mV | extracted | all four | comp_memory |
+| Comparator systematic offset | no mismatch | 0.002 to 0.081 mV | at most 0.5 mV | extracted | all four | comp_memory |
+| Preamp drop beyond the latch inputs' threshold | | 0.461 V | at least 0.2 V | extracted preamp | ss_cold | preamp_drop (signoff/rimsar_preamp.toml) |
+| Error across the capacitors when the top switch opens | inputs 0 to 1.0 V | 0.012 LSB worst | at most 0.25 LSB | schematic | all four | input_path |
+| Top-plate error 20 ns after the MSB and MSB-1 moves | | 0.0025 LSB worst | at most 0.25 LSB | schematic | all four | dac_step |
+| Logic testbench | 309 conversions | 0 failures | 0 | RTL in Icarus | | logic_bench |
+| Unknown outputs after reset | RTL and routed netlist | 0 | 0 | Icarus | | logic_reset |
+| Routing and antenna violations | stock flow, sky130_fd_sc_hd | 0 and 0 | 0 | routed logic | | logic_flow |
+
+## Noise over temperature
+
+The comparator's input-referred noise is an estimate from .noise at frozen operating points through the integration window (comp_noise), because ngspice has no periodic noise analysis. Its row is set at tt. The other points come from the crossing runs of commit 4662a46 (doc/crossings.md), on the same extracted comparator.
+
+| Process | vdda (V) | Temperature (C) | Noise (mV rms) | Run |
+|---|---|---|---|---|
+| ss, passives high | 1.5 | 0 | 0.393 | crossing ss_cold |
+| ss, passives low | 1.5 | 0 | 0.384 | crossing ss_passives_low |
+| tt | 1.8 | 0 | 0.414 | crossing tt_cold |
+| ff, passives low | 1.8 | 0 | 0.457 | crossing ff_cold |
+| tt | 1.8 | 27 | 0.458 | comp_noise in CI |
+| ss, passives high | 1.5 | 85 | 0.528 | crossing ss_hot |
+| tt | 1.8 | 85 | 0.548 | crossing tt_hot |
+| ff, passives high | 1.8 | 85 | 0.560 | crossing ff_passives_high |
+| ff, passives low | 1.5 | 85 | 0.629 | crossing ff_hot_1v5 |
+
+The noise rises by about 30% from 0 to 85 C at each process, and exceeds 0.5 mV above room temperature. Added by hand to the budget's other terms in place of equation 14's, the worst of them (0.629 mV) gives an SNDR of about 57.8 dB, which still meets the 56 dB limit. No model run was made with it.
+
+## Model plots
+
+![Model spectrum at ss_cold](plots/model_spectrum.png)
+
+![Model DNL and INL at ss_cold](plots/model_dnl_inl.png)
+
+Both plots come from `make model-plots` (scripts/plot_model.py) on the record of adc_model at ss_cold, made on commit b15bb39 (doc/model_records.md). The code-density DNL and INL and the long spectrum are in the same document.
+
+## Layout
+
+![Comparator layout](plots/comparator_layout.png)
+
+| Cell | Size | Checks |
+|---|---|---|
+| rimsar_preamp | 13.0 x 18.2 um | DRC and LVS clean, preamp_drop_margin |
+| rimsar_latch | 18.0 x 16.1 um | DRC and LVS clean, latch_decision_time |
+| rimsar_comparator | 18.6 x 34.9 um | DRC and LVS clean, comparator_delay_time |
+
+The sampler, the capacitor array and the drivers are not drawn yet. The logic is placed and routed by the stock flow (build/flow), with no routing or antenna violation.
+
+## Known limitations
+
+The comparator misses two of its rows, and both stand in signoff/pending with the attempts that doc/failures.rst records.
+
+- Energy per comparison is 267.9 fJ against 150 fJ. The drawn routes put 4 to 10 fF on every switched net, and the 56 fF tail capacitor that the decision time needs at ss_cold adds to the charge. It is counted with the clock gate, which takes 66.2 fJ. At 1 MS/s the comparator's share of the power is about 2.7 uW (ten comparisons a conversion), which the power row carries.
+- The kick on the top plates is 0.26 to 0.68 LSB against 0.25 LSB, at codes near either end of the range. The converter benches still convert those codes without error (adc_corners has levels a quarter LSB either side of the 24/25 and 999/1000 transitions), and the row stands out of reach after three attempts (doc/attempts/).
+
+The comparator noise exceeds 0.5 mV above room temperature (Noise over temperature). The sampler, the capacitor array and the drivers are schematics, so their routes are estimates. The kit's SPICE netlists of the standard cells give their transistors no junction areas, so the logic's share of the power leaves out diffusion capacitance. The logic reads only q, so qb drives no gate and sees only its wire. At ff_hot_1v5 the SR outputs reach 1.5 V while the logic runs at 1.98 V, and the co-simulated benches cannot show the static current that this draws in the logic's input buffer.
