@@ -2,12 +2,13 @@
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* top plates around the reset level, 2 dv apart, the sign changing each cycle
-vip_src vip_s 0 pwl(0 {1+dv} 40n {1+dv} 42n {1-dv})
+* top plates cm from the reset level, 2 dv apart, the sign changing each cycle
+.param cm=0
+vip_src vip_s 0 pwl(0 {1+cm+dv} 40n {1+cm+dv} 42n {1+cm-dv})
 rinp vip_s inp_b 100
 Xdac_p inp inp_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
 rinp_dc inp_b inp 1g
-vin_src vin_s 0 pwl(0 {1-dv} 40n {1-dv} 42n {1+dv})
+vin_src vin_s 0 pwl(0 {1+cm-dv} 40n {1+cm-dv} 42n {1+cm+dv})
 rinn vin_s inn_b 100
 Xdac_n inn inn_b sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=512 mult=512
 rinn_dc inn_b inn 1g

@@ -11,7 +11,7 @@ rrefp ref_src vrefp 50
 vvcm_src cm_src 0 0.5
 rvcm cm_src vcm 50
 
-xsmp vinp vinn busp busn smp_g smp_gb vdda 0 rimsar_sampler
+xsmp vinp vinn busp busn smp_g smp_gb vrefp 0 rimsar_sampler
 xdac topp topn busp busn vrefp vcm top_g top_gb vc_g vc_gb
 + bs9_g bs9_gb bs8_g bs8_gb bs7_g bs7_gb bs6_g bs6_gb bs5_g bs5_gb bs4_g bs4_gb
 + bs3_g bs3_gb bs2_g bs2_gb bs1_g bs1_gb up9_g up9_gb up8_g up8_gb up7_g up7_gb

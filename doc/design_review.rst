@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation. The first review found R1 to R10, and the plan was fixed before any circuit was drawn. The second review gave the cases C1 to C4, which were checked against the first-cut circuits. The first cut was then read from its waveforms and from each block's shortest bench at the crossings of the operating ranges (D1 to D9), and the plan for drawing the comparator and for the model was read by hand calculation (P1 to P8). The drawn comparator was then read from a clean clone's run and from copies of its extracted netlist with the wiring and supplies changed (E1 to E8 and E2a; E7 belongs to the offset calibration and is not entered here yet). The test column names the bench or row that covers each case, or says "pending" where its row is not met.
+The plan was reviewed twice before design work, by reading and hand calculation. The first review found R1 to R10, and the plan was fixed before any circuit was drawn. The second review gave the cases C1 to C4, which were checked against the first-cut circuits. The first cut was then read from its waveforms and from each block's shortest bench at the crossings of the operating ranges (D1 to D9), and the plan for drawing the comparator and for the model was read by hand calculation (P1 to P8). The drawn comparator was then read from a clean clone's run and from copies of its extracted netlist with the wiring and supplies changed (E1 to E8 and E2a; E7 belongs to the offset calibration and is not entered here yet). A later review read the energy redesign, the plan for the drawn DAC and a transistor-level sine (F1 to F11). F1 to F10 belong to the comparator margins and the drawn DAC and are not entered here yet. The test column names the bench or row that covers each case, or says "pending" where its row is not met.
 
 Findings
 --------
@@ -210,6 +210,11 @@ Findings
      - minor
      - comp_energy runs a second comparator whose input changes sign in every low phase and prints its energy for the datasheet; the row stays at a constant 1 mV
      - comp_energy prints alternating_fj and fails unless that copy's q changes on every comparison
+   * - F11
+     - ss_cold, a -0.5 dBFS sine at 0.484 of the rate on the whole converter: 50.3 dB SNDR (HD5 -52.6 dBc), because the input path's transmission gates lag a moving input by a level-dependent time, which the model left out
+     - serious
+     - A transistor sine bench with its own row, the sampler's and bit 9's bus-gate PMOS wells on vrefp, the sampler and bus gates resized from one table of copies (PMOS halves first), the MSB decision's top-plate common mode held and the comparator timed there, and a model whose input path follows a moving input
+     - adc_sine (rows sine_sndr and msb_common_mode, ss_cold), comparator_delay_msb, and adc_model (row model_sampled, ss_cold)
 
 Departures from the plan
 ------------------------

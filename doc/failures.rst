@@ -110,6 +110,12 @@ Code error at the ends of the range
 Comparator kick at a code centre (open)
    In the power run, with the logic as kit transistors, the last decision of code 700 came out 1 high for a residue of +0.50 LSB. The co-simulated run of the same level decides it correctly, and the top plates of the two runs agree within 0.02 LSB. When the tail switch closes, the common-mode kick still leaves a differential dip of about 0.47 LSB for 0.3 ns at this code, so the decision sits within the simulator's tolerance. The code error is 1 LSB, which the row power_codes allows. Reducing the kick, or its differential part, is left to the corner and mismatch work.
 
+Sampled value that lagged a fast input at ss_cold
+   A coherent -0.5 dBFS sine at 0.484 of the rate, converted by the whole converter on transistors (adc_sine), gave 50.3 dB SNDR at ss_cold with HD5 at -52.6 dBc and HD3 at -56.8 dBc, against 61.6 dB at tt. The model, whose settling term covered only a DC input, gave 60.7 dB. The transmission gates of the input path, the sampler and each bit's gates to the bus, change their resistance with the input level at ss, 1.5 V, 0 C, so the sampled value lagged a moving input by a level-dependent time. Their lvt PMOS halves, with the n-wells on vdda, were the weak devices near 0.6 of full scale. In a copy of the schematic, moving the sampler's and every bus gate's wells to vrefp alone gave 54.0 dB. The sampler is now 2x wider in its NMOS and 3x in its PMOS, the bus gates 3x and 4x, the wells of the sampler and of bit 9's bus gates are on vrefp, and the sampler and the bus gates of bits 9 to 7 have stronger drivers. The copies that chose these sizes are in the datasheet (Dynamic performance).
+
+Bus-gate wells on vrefp that kicked the reference
+   With every bit's bus-gate PMOS in vrefp's n-well at 4x width, the levels 0.75 LSB either side of the 256 and 768 transitions converted 1 LSB outward at every corner (adc_corners, 1.25 LSB). When bit 8's gates open at the start of its comparison, the rising gate of its PMOS couples through the gate-to-well capacitance into vrefp, which rose by 1.1 mV behind its 50 ohm. Only one side's MSB sits on vrefp then, so the top plates took a differential step of about 1.8 mV that decayed within 5 ns, inside the comparator's integration. Only bit 9's bus gates, which open while every bit is still on the bus, and the sampler, which opens after the top plates are released, keep their wells on vrefp. Every other bus gate's well is back on vdda.
+
 Converter benches
 -----------------
 

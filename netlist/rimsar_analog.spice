@@ -4,7 +4,7 @@
 + qb vdda vss
 
 * input sampler
-xsmp vinp vinn busp busn smp_g smp_gb vdda vss rimsar_sampler
+xsmp vinp vinn busp busn smp_g smp_gb vrefp vss rimsar_sampler
 
 * capacitor DAC
 xdac topp topn busp busn vrefp vcm top_g top_gb vc_g vc_gb bs9_g bs9_gb bs8_g bs8_gb

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """rimsar whole-converter deck generator"""
+import math
 import sys
 from pathlib import Path
 
@@ -32,6 +33,25 @@ SR_NODES = {"q": "q_a", "qb": "qb_a"}
 # in the tt Liberty. scripts/flow_netlist.py checks the cells against the netlist.
 SR_LOADS = {"q": ("sky130_fd_sc_hd__clkdlybuf4s15_1", "A", 2.199), "qb": None}
 SR_WIRE_FF = 2.0
+
+
+# coherent sine of adc_sine and of the model's input-path run
+# Sample k is taken where top opens, at rising 4 of conversion k; with 31 cycles in 64
+# samples the input sits at 0.484 of the sampling rate.
+SINE_SAMPLES = 64
+SINE_DBFS = -0.5
+SINE_CYCLES = {"nyquist": 31, "low": 7}
+SAMPLE_NS = 4 * PERIOD_NS
+
+
+def sine_amplitude_v(level_dbfs=SINE_DBFS):
+    """Differential amplitude, level_dbfs below a full-scale sine of 2 Vpp."""
+    return CODES * LSB_V / 2 * 10 ** (level_dbfs / 20)
+
+
+def sine_sample_v(index, cycles, samples=SINE_SAMPLES, level_dbfs=SINE_DBFS):
+    """Differential input at the sampling instant of sample index."""
+    return sine_amplitude_v(level_dbfs) * math.sin(2 * math.pi * cycles * index / samples)
 
 
 def centre_v(code):

@@ -8,6 +8,7 @@ DIFFUSION = 0.29
 
 # drive strengths: (first stage n, p), (output stages n, p), reason
 STRENGTHS = {
+    "input": ((0.84, 1.68), (8.0, 16.0), "the sampler gates (432 um of PMOS), or the bus gates of bits 9 and 8"),
     "strong": ((0.84, 1.68), (4.0, 8.0), "0.3 pF of switch gates in 0.5 ns at ss_cold"),
     "medium": ((0.42, 0.84), (1.0, 2.0), "under 80 fF of switch gates"),
     "small": ((0.42, 0.84), (0.42, 0.84), "minimum switches"),
@@ -15,10 +16,12 @@ STRENGTHS = {
 
 
 def strength(control):
-    if control in ("smp", "top", "vc"):
+    if control in ("smp", "bs9", "bs8"):
+        return "input"
+    if control in ("top", "vc"):
         return "strong"
     bit = int(control[2:])
-    if bit >= 8:
+    if bit >= 7:
         return "strong"
     if bit >= 5:
         return "medium"
