@@ -90,7 +90,8 @@ clean:
 # Each record file comes from one adc_model run at its corner; the scripts read it.
 MODEL_RUNS := build/model_runs
 MODEL_CORNERS := tt ss_cold ff_hot ff_hot_1v5
-MODEL_SOURCES := scripts/adc_model.py $(wildcard model/*.py) $(wildcard netlist/*.spice) \
+MODEL_SOURCES := scripts/adc_model.py scripts/gen_adc_decks.py scripts/input_path.py \
+	$(wildcard model/*.py) $(wildcard netlist/*.spice) \
 	build/rimsar_sar_cosim.vvp build/layout/rimsar_comparator.gds
 
 .PHONY: model-density model-spectrum model-corners model-records model-plots
@@ -111,14 +112,35 @@ model-density: $(MODEL_RUNS)/ss_cold.json
 model-spectrum: $(MODEL_RUNS)/ss_cold.json
 	$(PYTHON) scripts/model_records.py spectrum $<
 
-# The second table puts comp_noise's .noise estimate at tt (0.458 mV rms) in place of
+# The second table puts comp_noise's .noise estimate at tt (0.470 mV rms) in place of
 # equation 14's noise, which counts the input pair alone.
 model-corners: $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner).json)
 	$(PYTHON) scripts/model_records.py corners $^
-	$(PYTHON) scripts/model_records.py corners $^ --comparator-noise-mv 0.458
+	$(PYTHON) scripts/model_records.py corners $^ --comparator-noise-mv 0.470
 
 model-records: model-density model-spectrum model-corners
 
-# draw the model's spectrum, DNL and INL at ss_cold into doc/plots
-model-plots: $(MODEL_RUNS)/ss_cold.json
-	$(PYTHON) scripts/plot_model.py $< doc/plots
+
+# transistor sines for the datasheet, outside CI
+# Each run converts the 64-sample sine on four cores; ADC_SINE_CYCLES sets its frequency
+# (7 cycles is 0.109 of the rate, 31 is 0.484). As with the model runs, the record decides.
+SINE_RUNS := build/sine_runs
+SINE_CASES := tt_7 tt_31 ss_cold_7 ss_cold_31
+SINE_SOURCES := scripts/adc_sine.py scripts/gen_adc_decks.py $(wildcard netlist/*.spice) \
+	build/rimsar_sar_cosim.vvp build/layout/rimsar_comparator.gds
+
+.PHONY: sine-records
+
+$(SINE_RUNS)/%.json: $(SINE_SOURCES) build/.setup
+	-ADC_SINE_CYCLES=$(lastword $(subst _, ,$*)) signoff sim $(CONFIG) adc_sine \
+	    --corner $(patsubst %_$(lastword $(subst _, ,$*)),%,$*) --out $(SINE_RUNS)/$*
+	cp $(SINE_RUNS)/$*/spec/adc_sine/$(patsubst %_$(lastword $(subst _, ,$*)),%,$*)/adc_sine.json $@
+
+sine-records: $(foreach case,$(SINE_CASES),$(SINE_RUNS)/$(case).json)
+	$(PYTHON) scripts/sine_records.py $^
+
+# draw the model's spectrum, DNL and INL at ss_cold, and its SNDR against frequency at tt
+# and ss_cold with the transistor sines, into doc/plots
+model-plots: $(MODEL_RUNS)/ss_cold.json $(MODEL_RUNS)/tt.json $(foreach case,$(SINE_CASES),$(SINE_RUNS)/$(case).json)
+	$(PYTHON) scripts/plot_model.py $< doc/plots --frequency $(MODEL_RUNS)/tt.json \
+	    --sines $(foreach case,$(SINE_CASES),$(SINE_RUNS)/$(case).json)

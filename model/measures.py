@@ -16,13 +16,29 @@ def is_prime(number):
     return True
 
 
-def coherent_sine(samples, cycles, level_dbfs, full_scale_v=FULL_SCALE_V, phase=0.0):
-    """A sine of a prime number of cycles in the record, level_dbfs below full scale."""
+def sine_amplitude_v(level_dbfs, full_scale_v=FULL_SCALE_V):
+    """Differential amplitude level_dbfs below a full-scale sine."""
+    return full_scale_v / 2 * 10 ** (level_dbfs / 20)
+
+
+def check_coherent(samples, cycles):
     if not is_prime(cycles) or not 0 < cycles < samples / 2:
         raise ValueError(f"{cycles} cycles in {samples} samples is not coherent: use a prime below half")
-    amplitude = full_scale_v / 2 * 10 ** (level_dbfs / 20)
+
+
+def coherent_sine(samples, cycles, level_dbfs, full_scale_v=FULL_SCALE_V, phase=0.0):
+    """A sine of a prime number of cycles in the record, level_dbfs below full scale."""
+    check_coherent(samples, cycles)
     index = np.arange(samples)
-    return amplitude * np.sin(2 * np.pi * cycles * index / samples + phase)
+    return sine_amplitude_v(level_dbfs, full_scale_v) * np.sin(2 * np.pi * cycles * index / samples + phase)
+
+
+def prime_below(limit):
+    """The largest prime at or below limit."""
+    for number in range(int(limit), 1, -1):
+        if is_prime(number):
+            return number
+    raise ValueError(f"no prime at or below {limit}")
 
 
 def spectrum_dbfs(codes):

@@ -11,11 +11,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
-from adc_model import CYCLES, LEVEL_DBFS, SAMPLES, read_record  # noqa: E402
+from adc_model import CYCLES, LEVEL_DBFS, SAMPLES, convert_sine, read_record  # noqa: E402
 from adc_metrics import MeasurementError  # noqa: E402
 from model.converter import FULL_SCALE_V, Converter, dnl_inl_lsb, preamp_input_sigma_v  # noqa: E402
-from model.measures import (code_density, coherent_sine, enob_bits, harmonic_bins,  # noqa: E402
-                            sfdr_db, single_sided_power, sndr_db, spectrum_dbfs, thd_db)
+from model.measures import (code_density, enob_bits, harmonic_bins, sfdr_db,  # noqa: E402
+                            single_sided_power, sndr_db, spectrum_dbfs, thd_db)
 
 OUTPUT = ROOT / "build/model_records"
 SEEDS = range(1, 6)
@@ -68,8 +68,7 @@ def density_main(path, seeds, samples):
 
 
 def long_spectrum(parameters, seed, samples, cycles):
-    sine = coherent_sine(samples, cycles, LEVEL_DBFS)
-    return Converter(parameters, seed).convert(sine)
+    return convert_sine(parameters, seed, cycles, samples)
 
 
 def spectrum_main(path, samples, cycles):
@@ -96,17 +95,17 @@ def spectrum_main(path, samples, cycles):
 
 
 def with_comparator_noise(parameters, noise_v):
-    """The parameters with the gain scaled so that equation 14 gives noise_v at the
-    comparator inputs, for a model run with another noise figure."""
-    present = preamp_input_sigma_v(parameters.drop_v, parameters.c_p, parameters.gain)
+    """The parameters with the gain scaled so that equation 14, times the excess, gives
+    noise_v at the comparator inputs, for a model run with another noise figure."""
+    present = preamp_input_sigma_v(parameters.drop_v, parameters.c_p, parameters.gain,
+                                   parameters.noise_excess)
     return dataclasses.replace(parameters, gain=parameters.gain * present / noise_v)
 
 
 def corner_figures(data, seeds, noise_v=None):
     measured = data["model_parameters"]
     parameters = with_comparator_noise(measured, noise_v) if noise_v else measured
-    sine = coherent_sine(SAMPLES, CYCLES, LEVEL_DBFS)
-    values = [sndr_db(Converter(parameters, seed).convert(sine), CYCLES) for seed in seeds]
+    values = [sndr_db(convert_sine(parameters, seed, CYCLES), CYCLES) for seed in seeds]
     converter = Converter(parameters, seeds.start)
     dnl, inl = dnl_inl_lsb(converter.transitions_v())
     return {"corner": data["corner"], "sndr": values, "dnl": np.abs(dnl).max(),
@@ -124,13 +123,25 @@ def corners_main(paths, seeds, noise_v=None):
     print("| Corner | SNDR mean (dB) | SNDR min to max (dB) | DNL (LSB) | INL (LSB) | "
           "Comparator noise, input-referred (mV rms) | Drop (V) | Gain | C_P (fF) | Tracking (ns) |")
     print("|---|---|---|---|---|---|---|---|---|---|")
-    for path in paths:
-        figures = corner_figures(read_record(path), seeds, noise_v)
+    records = [read_record(path) for path in paths]
+    for data in records:
+        figures = corner_figures(data, seeds, noise_v)
         sndr = figures["sndr"]
         print(f"| {figures['corner']} | {np.mean(sndr):.2f} | {min(sndr):.2f} to {max(sndr):.2f} | "
               f"{figures['dnl']:.3f} | {figures['inl']:.3f} | {figures['noise_mv']:.3f} | "
               f"{figures['drop_v']:.3f} | {figures['gain']:.2f} | {figures['c_p_ff']:.2f} | "
               f"{figures['tau_ns']:.2f} |")
+
+    # write each record's SNDR against frequency
+    OUTPUT.mkdir(parents=True, exist_ok=True)
+    for data in records:
+        table = OUTPUT / f"frequency_{data['corner']}.csv"
+        frequency, sndr = data["arrays"]["sweep"]
+        with open(table, "w") as out:
+            out.write("frequency_per_rate,sndr_db,enob_bits\n")
+            for share, value in zip(frequency, sndr):
+                out.write(f"{share:.6f},{value:.3f},{enob_bits(value):.4f}\n")
+        print(f"model_records: wrote {table}")
 
 
 def main():

@@ -324,3 +324,210 @@ def test_binary_weights_replace_a_short_msb_when_the_run_weights_are_off():
     assert binary.attenuation == pytest.approx(measured.attenuation)
     dnl, _ = model.dnl_inl_lsb(measured.transitions_v())
     assert np.abs(dnl).max() == pytest.approx(1.0, abs=0.01)
+
+
+# tracking
+def test_tracking_follows_the_closed_form_ramp_response():
+    # From rest at the ramp's start, V(t) = v(t) - s tau (1 - exp(-t / tau)).
+    slope, tau, window = 3e6, 15e-9, 218.75e-9
+    source = lambda time: slope * (time + window)
+    for start, expected in ((0.0, -slope * tau * (1 - np.exp(-window / tau))),
+                            (0.1, -slope * tau * (1 - np.exp(-window / tau)) + 0.1 * np.exp(-window / tau))):
+        value = model.tracked_v(np.array([start]), source, lambda time: tau, window)
+        error = value[0] - source(0.0)
+        print(f"ramp error {error * 1e3:.6f} mV for {expected * 1e3:.6f} mV")
+        assert error == pytest.approx(expected, rel=1e-6)
+    doubled = model.tracked_v(np.array([0.0]), source, lambda time: 2 * tau, window)[0] - source(0.0)
+    assert doubled == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_tracking_follows_the_closed_form_sine_response():
+    # V = A / sqrt(1 + (w tau)^2) sin(w t + theta - atan(w tau)) plus a start that decays.
+    amplitude, omega, tau, window = 0.9, 2 * np.pi * 0.484e6, 10e-9, 218.75e-9
+    theta = np.array([0.0, 1.0, 2.5, -2.0])
+    source = lambda time: amplitude * np.sin(omega * time + theta)
+    gain, lag = 1 / np.sqrt(1 + (omega * tau) ** 2), np.arctan(omega * tau)
+    steady = lambda time: amplitude * gain * np.sin(omega * time + theta - lag)
+    start = np.array([0.5, -0.5, 0.0, 0.2])
+    expected = steady(0.0) + (start - steady(-window)) * np.exp(-window / tau)
+    value = model.tracked_v(start, source, lambda time: tau, window)
+    print("sine errors (LSB):", np.round((value - source(0.0)) / LSB, 3))
+    assert value == pytest.approx(expected, abs=1e-9)
+    droop = amplitude * (1 - gain)
+    assert droop / LSB == pytest.approx(0.2129, abs=0.001)
+
+
+def test_tracking_refuses_a_window_or_step_that_is_not_positive():
+    with pytest.raises(ValueError):
+        model.tracked_v(np.zeros(1), lambda time: 0.0, lambda time: 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        model.tracked_v(np.zeros(1), lambda time: 0.0, lambda time: 1e-9, 1e-7, 0.0)
+
+
+def test_sine_without_the_path_samples_the_input():
+    converter = model.Converter(parameters(), 1, ())
+    frequency = 1637 / 16384 * model.RATE_HZ
+    amplitude = measures.sine_amplitude_v(-0.5)
+    sampled = converter.sampled_sine(16384, frequency, amplitude)
+    assert sampled == pytest.approx(measures.coherent_sine(16384, 1637, -0.5), abs=1e-9)
+    # Samples that sit on a transition, such as the zero crossings, may round either way.
+    codes = converter.convert_sine(16384, frequency, amplitude)
+    reference = model.Converter(parameters(), 1, ()).convert(measures.coherent_sine(16384, 1637, -0.5))
+    differ = codes != reference
+    print(f"{np.count_nonzero(differ)} codes differ")
+    assert np.count_nonzero(differ) <= 4 and np.abs(codes - reference).max() <= 1
+
+
+def test_tracked_sine_lags_and_droops_as_an_rc():
+    tau = 15e-9
+    frequency = 31 / 64 * model.RATE_HZ
+    omega = 2 * np.pi * frequency
+    converter = model.Converter(parameters(tau_s=tau), 1, ("tracking",))
+    sampled = converter.sampled_sine(64, frequency, 0.9)
+    angles = omega * np.arange(64) / model.RATE_HZ
+    expected = 0.9 / np.sqrt(1 + (omega * tau) ** 2) * np.sin(angles - np.arctan(omega * tau))
+    print("lag at the zero crossing (LSB):", round((sampled[0] - 0.0) / LSB, 3))
+    assert sampled == pytest.approx(expected, abs=1e-3 * LSB)
+    assert sampled[0] < 0
+
+
+def test_tracked_sine_settles_from_the_previous_code():
+    # A window of two settling time constants leaves exp(-2) of the step from the previous
+    # code's level to the input when smp closes; the tracking adds its own lag on top.
+    frequency, amplitude = 31 / 64 * model.RATE_HZ, 0.5
+    window = 218.75e-9
+    codes = np.array([1023, 0, 512, 511])
+    tracked = model.Converter(parameters(tau_s=window / 2), 1, ("tracking",))
+    settled = model.Converter(parameters(tau_s=window / 2), 1, ("settling", "tracking"))
+    difference = (settled.sampled_sine(4, frequency, amplitude, 0.0, codes)
+                  - tracked.sampled_sine(4, frequency, amplitude))
+    omega = 2 * np.pi * frequency
+    at_close = amplitude * np.sin(omega * (np.arange(4) / model.RATE_HZ - window))
+    start = model.dac_level_v(codes, settled.steps)
+    assert difference == pytest.approx((start - at_close) * np.exp(-2), rel=1e-9)
+
+
+# input path of each side
+CAPACITANCE = 5e-12
+TOP_GRID = np.linspace(-0.5, 0.5, 1001)
+
+
+def linear_path(tau_in=1e-9, top_ohms=1800.0, capacitance=CAPACITANCE):
+    return model.InputPath((0.0, 1.0), (tau_in, tau_in), tuple(TOP_GRID), tuple(TOP_GRID / top_ohms),
+                           capacitance)
+
+
+def bent_path(even_a_per_v2, tau_in=1e-9, top_ohms=2000.0):
+    """A top switch of I_t = V_t / R_t + k V_t^2, which still rises over the grid."""
+    current = TOP_GRID / top_ohms + even_a_per_v2 * TOP_GRID ** 2
+    return model.InputPath((0.0, 1.0), (tau_in, tau_in), tuple(TOP_GRID), tuple(current), CAPACITANCE)
+
+
+def test_side_follows_the_closed_form_rc_of_a_linear_path():
+    # C dV/dt = I with v - V_ref - V = I (R_in + R_t) is an RC of tau = (R_in + R_t) C.
+    amplitude, omega, window = 0.45, 2 * np.pi * 0.484e6, 218.75e-9
+    theta = np.array([0.0, 1.0, 2.5, -2.0])
+    source = lambda time: 0.5 + amplitude * np.sin(omega * time + theta)
+    start = np.array([0.9, 0.1, 0.5, 0.3]) - model.REFERENCE_V
+    for capacitance in (CAPACITANCE, 2 * CAPACITANCE):
+        tau = (1e-9 / CAPACITANCE + 1800.0) * capacitance
+        gain, lag = 1 / np.sqrt(1 + (omega * tau) ** 2), np.arctan(omega * tau)
+        steady = lambda time: 0.5 + amplitude * gain * np.sin(omega * time + theta - lag) - model.REFERENCE_V
+        expected = steady(0.0) + (start - steady(-window)) * np.exp(-window / tau)
+        path = linear_path(1e-9 * capacitance / CAPACITANCE, capacitance=capacitance)
+        value = model.tracked_side_v(start, source, path, window, 0.5e-9)
+        print(f"C {capacitance * 1e12:.0f} pF, tau {tau * 1e9:.1f} ns: errors (uV)",
+              np.round((value - expected) * 1e6, 4))
+        assert value == pytest.approx(expected, abs=1e-8)
+
+
+def test_top_deviation_solves_the_side_equation():
+    path = bent_path(4e-4)
+    drop = np.array([-0.3, -0.03, 0.0, 0.02, 0.4])
+    across = np.full(drop.shape, -0.5)
+    deviation, current = model.top_deviation_v(path, drop, across, np.zeros(drop.shape))
+    ohms = path.input_ohms(model.REFERENCE_V + deviation + across)
+    assert current * ohms + deviation == pytest.approx(drop, abs=1e-9)
+    assert current == pytest.approx(path.top_current(deviation)[0], abs=1e-12)
+    assert np.all(np.sign(current) == np.sign(drop))
+
+
+def test_swapped_top_asymmetry_flips_each_sides_even_part_alone():
+    # Mirroring V_t(I) to -V_t(-I) makes each side follow the other side's mirror image.
+    amplitude, omega, window = 0.9, 2 * np.pi * 31 / 64 * model.RATE_HZ, 218.75e-9
+    angles = omega * np.arange(64) / model.RATE_HZ
+    sides = {}
+    for even in (+4e-4, -4e-4):
+        path = bent_path(even)
+        for sign in (+1, -1):
+            source = lambda time, sign=sign: model.COMMON_MODE_V + sign * amplitude / 2 * np.sin(omega * time + angles)
+            start = source(-window) - model.REFERENCE_V
+            sides[even, sign] = model.tracked_side_v(start, source, path, window, 0.5e-9) - (
+                model.COMMON_MODE_V - model.REFERENCE_V)
+    differential = {even: sides[even, +1] - sides[even, -1] for even in (+4e-4, -4e-4)}
+    common = {even: (sides[even, +1] + sides[even, -1]) / 2 for even in (+4e-4, -4e-4)}
+    print(f"even part per side up to {np.abs(common[4e-4]).max() / LSB:.3f} LSB")
+    assert np.abs(common[4e-4]).max() > 0.05 * LSB
+    assert common[-4e-4] == pytest.approx(-common[4e-4], abs=1e-7)
+    assert sides[-4e-4, +1] == pytest.approx(-sides[4e-4, -1], abs=1e-7)
+    assert differential[-4e-4] == pytest.approx(differential[4e-4], abs=1e-7)
+
+
+def test_converter_tracks_both_sides_and_settles_from_the_previous_code():
+    # Identical linear sides make the differential an RC of tau = (R_in + R_t) C, and the
+    # DAC level of the previous code decays from smp closing by exp(-T_track / tau).
+    window = 218.75e-9
+    tau = window / 4
+    path = linear_path(1e-9, tau / CAPACITANCE - 1e-9 / CAPACITANCE)
+    values = parameters(path_p=path, path_n=path)
+    frequency, amplitude = 31 / 64 * model.RATE_HZ, 0.8
+    codes = np.array([1023, 0, 512, 511, 100, 900])
+    tracked = model.Converter(values, 1, ("tracking",)).sampled_sine(6, frequency, amplitude)
+    settled = model.Converter(values, 1, ("settling", "tracking"))
+    difference = settled.sampled_sine(6, frequency, amplitude, 0.0, codes) - tracked
+    omega = 2 * np.pi * frequency
+    at_close = amplitude * np.sin(omega * (np.arange(6) / model.RATE_HZ - window))
+    start = model.dac_level_v(codes, settled.steps)
+    assert difference == pytest.approx((start - at_close) * np.exp(-4), abs=1e-8)
+    gain, lag = 1 / np.sqrt(1 + (omega * tau) ** 2), np.arctan(omega * tau)
+    angles = omega * np.arange(6) / model.RATE_HZ
+    steady = amplitude * gain * np.sin(angles - lag)
+    expected = steady + (at_close - amplitude * gain * np.sin(angles - omega * window - lag)) * np.exp(-4)
+    assert tracked == pytest.approx(expected, abs=1e-8)
+
+
+@pytest.mark.parametrize("changes", [{"levels_v": (0.0, 0.0)}, {"tau_in_s": (1e-9, 0.0)},
+                                     {"tau_in_s": (1e-9,)}, {"top_v": (0.1, 0.2, 0.3)},
+                                     {"top_a": (1e-6, 0.0, 2e-6)}, {"top_v": (-0.2, 0.0, 0.1)},
+                                     {"capacitance_f": 0.0}])
+def test_input_path_refuses_a_garbled_table(changes):
+    values = dict(levels_v=(0.0, 1.0), tau_in_s=(1e-9, 1e-9), top_v=(-0.1, 0.0, 0.1),
+                  top_a=(-1e-6, 0.0, 1e-6), capacitance_f=5e-12)
+    values.update(changes)
+    with pytest.raises(ValueError):
+        model.InputPath(**values)
+    with pytest.raises(ValueError):
+        parameters(path_p=linear_path())
+
+
+def test_top_current_extends_the_sweep_by_its_end_slopes():
+    path = model.InputPath((0.0, 1.0), (1e-9, 1e-9), (-0.1, 0.0, 0.1), (-2e-6, 0.0, 5e-6), 5e-12)
+    current, conductance = path.top_current(np.array([-0.2, -0.05, 0.05, 0.3]))
+    assert current == pytest.approx([-4e-6, -1e-6, 2.5e-6, 15e-6])
+    assert conductance == pytest.approx([2e-5, 2e-5, 5e-5, 5e-5])
+
+
+def test_noise_excess_multiplies_equation_14():
+    plain = model.Converter(parameters(), 1, ("comparator_noise",))
+    excess = model.Converter(parameters(noise_excess=1.735), 1, ("comparator_noise",))
+    assert excess.noise_v == pytest.approx(1.735 * plain.noise_v, rel=1e-12)
+    with pytest.raises(ValueError):
+        model.preamp_input_sigma_v(0.5, 20e-15, 10.0, 0.0)
+
+
+def test_prime_below_and_sine_amplitude():
+    assert measures.prime_below(8191) == 8191 and measures.prime_below(8190) == 8179
+    assert measures.prime_below(163.84) == 163
+    assert measures.sine_amplitude_v(-6.0206) == pytest.approx(0.5, rel=1e-4)
+    with pytest.raises(ValueError):
+        measures.prime_below(1)

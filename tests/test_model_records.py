@@ -64,10 +64,20 @@ def test_plots_of_a_record(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPTS / "plot_model.py"), str(record),
                              str(tmp_path / "plots")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    for name in ("model_spectrum.png", "model_dnl_inl.png"):
+    for name in ("model_spectrum.png", "model_dnl_inl.png", "sndr_frequency.png"):
         path = tmp_path / "plots" / name
         assert path.stat().st_size < 100_000
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plots_with_a_garbled_sine_record_fail(tmp_path):
+    record = write_record(tmp_path)
+    sine = tmp_path / "sine.json"
+    sine.write_text("{not json")
+    result = subprocess.run([sys.executable, str(SCRIPTS / "plot_model.py"), str(record),
+                             str(tmp_path / "plots"), "--sines", str(sine)], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not JSON" in result.stderr
 
 
 def test_plots_of_a_missing_record_fail(tmp_path):
@@ -80,7 +90,27 @@ def test_plots_of_a_missing_record_fail(tmp_path):
 
 def test_comparator_noise_can_be_set_in_place_of_equation_14():
     from model.converter import Converter
-    parameters = model_records.with_comparator_noise(known_parameters(), 0.5e-3)
-    converter = Converter(parameters, 1, ("comparator_noise",))
-    assert converter.noise_v * converter.attenuation == pytest.approx(0.5e-3, rel=1e-9)
-    assert parameters.drop_v == known_parameters().drop_v
+    for excess in (1.0, 1.735):
+        measured = known_parameters()
+        measured.noise_excess = excess
+        parameters = model_records.with_comparator_noise(measured, 0.5e-3)
+        converter = Converter(parameters, 1, ("comparator_noise",))
+        assert converter.noise_v * converter.attenuation == pytest.approx(0.5e-3, rel=1e-9)
+        assert parameters.drop_v == known_parameters().drop_v
+
+
+def test_corners_write_each_records_sndr_against_frequency(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_records, "OUTPUT", tmp_path / "records")
+    model_records.corners_main([write_record(tmp_path)], range(1, 2))
+    lines = (tmp_path / "records" / "frequency_ss_cold.csv").read_text().splitlines()
+    assert lines[0] == "frequency_per_rate,sndr_db,enob_bits"
+    assert lines[1:] == ["0.100000,60.500,9.7575", "0.300000,59.000,9.5083", "0.500000,55.000,8.8439"]
+
+
+def test_frequency_plot_takes_transistor_points(tmp_path):
+    import plot_model
+    from adc_model import read_record
+    data = read_record(write_record(tmp_path))
+    path = tmp_path / "sweep.png"
+    plot_model.plot_frequency([data], [("ss_cold", 0.484, 50.2), ("tt", 0.109, 61.0)], path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -4,15 +4,17 @@ The converter model in model/ converts a record of inputs with the error sources
 
 ## Parameters
 
-adc_model runs three blocks before the model, each through the corner's models and cells.
+adc_model runs these blocks before the model, each through the corner's models and cells.
 
 | Block run | What it gives the model | Netlists |
 |---|---|---|
 | DAC (AC at 1 MHz, bottom plates at vcm and top plates at vrefp) | Each bit's capacitance to its top plate on both sides, each top plate's total, and the kit's cap_mim_m3_1 parameters sw_mm_cmim and sw_cap_mim_ca | Schematic DAC, sampler and drivers, extracted comparator as load |
 | Comparator (1 mV on the DAC's capacitance, clocked through the drivers' clock gate) | Output common-mode drop when the latch fires, the pre-amplifier's gain at that instant, and C_P from the held outputs' admittance at 8 points of the window | Extracted comparator, schematic drivers |
-| Input path (three copies tracking from the plates that a full-scale code leaves) | The time constant of the error across the capacitors, fitted between 10% and 0.1% of its start; the model takes the largest | Schematic sampler, DAC and drivers, extracted comparator as load |
+| Input path (three copies tracking from the plates that a full-scale code leaves) | The time constant of the error across the capacitors, fitted between 10% and 0.1% of its start, for the settling from the previous sample; the model takes the largest | Schematic sampler, DAC and drivers, extracted comparator as load |
+| Input path (AC at 41 bottom-plate levels with the top plates held at vrefp, and a DC sweep of each top switch) | Each side's input resistance against the level and the top plate's deviation from vrefp against the current, for the tracking of a moving input | Schematic sampler, DAC and drivers, extracted comparator as load |
+| Input path on the 64-sample sine near Nyquist (one copy a sample, bits at the ideal code of the sample before) | The voltage across the capacitors when top opens, against which the model's sampled value is held (model_sampled) | Schematic sampler, DAC and drivers, extracted comparator as load |
 
-The pre-amplifier's noise follows equation 14 in Section IV of "A 1.2V Dynamic Bias Latch-type Comparator in 65nm CMOS with 0.4mV input noise": the output variance is 2q times the common-mode drop over C_P. The appendix derives it from the pair's noise current 4qI_CM, which is the sum of both devices' shot noise, so the variance is that of the differential output (Di+ minus Di-), and each output alone carries half of it. The model therefore refers the square root of equation 14 to the comparator inputs by the measured differential gain, and to the converter's input by the top plates' attenuation. Equation 14 counts only the input pair, so it gives less noise than comp_noise's estimate from .noise at frozen operating points (0.252 mV against 0.458 mV at tt, both at the comparator inputs).
+The pre-amplifier's noise follows equation 14 in Section IV of "A 1.2V Dynamic Bias Latch-type Comparator in 65nm CMOS with 0.4mV input noise": the output variance is 2q times the common-mode drop over C_P. The appendix derives it from the pair's noise current 4qI_CM, which is the sum of both devices' shot noise, so the variance is that of the differential output (Di+ minus Di-), and each output alone carries half of it. The model therefore refers the square root of equation 14 to the comparator inputs by the measured differential gain, and to the converter's input by the top plates' attenuation. Equation 14 counts only the input pair, so it gives less noise than comp_noise's estimate from .noise at frozen operating points (0.252 mV against 0.458 mV at tt, both at the comparator inputs). The model now multiplies equation 14's term by 1.735, the ratio of comp_noise's estimate to equation 14's at ss_cold.
 
 The capacitor mismatch is drawn inside the model for a fixed seed, one draw a bank, with the relative sigma of one unit taken from the kit's sw_mm_cmim (0.0047, in libs.tech/combined/continuous/models_global.spice of sky130A) over the root of the unit's area. The comparator's offset spread is typed in as 3.11 mV, the offset_sigma of comp_mismatch (extracted comparator, ss_cold, 40 samples). The offset moves only the DC bin, which the SNDR leaves out.
 
@@ -26,11 +28,11 @@ The records take too long for CI and are Make targets. Each runs adc_model at it
 | `make model-spectrum` | Spectrum at ss_cold: a -0.5 dBFS sine of 104729 cycles in 1048576 samples, seed 1 |
 | `make model-corners` | SNDR at tt, ss_cold, ff_hot and ff_hot_1v5 over seeds 1 to 10, once with equation 14's noise and once with 0.458 mV in its place |
 | `make model-records` | All three |
-| `make model-plots` | doc/plots/model_spectrum.png and doc/plots/model_dnl_inl.png from the ss_cold record |
+| `make model-plots` | doc/plots/model_spectrum.png and doc/plots/model_dnl_inl.png from the ss_cold record, and doc/plots/sndr_frequency.png from the tt and ss_cold records with the transistor sines of `make sine-records` |
 
 Note that `signoff sim` exits with 1 at every corner but tt, because the model_agreement row belongs to tt and finds no figure elsewhere. The targets therefore judge a run by its record, which the bench writes only when every block run and the model have finished.
 
-The records below were made with `make model-records` and `make model-plots` on commit b15bb39, on 2026-12-25, after `make setup rtl layout`. Later commits change only this document, the plots and a comment in model/converter.py. The adc_model runs took 3.9 CPU minutes at tt, of which the 16 levels on the transistors took about 3.6, and 0.3 to 0.4 CPU minutes at each other corner.
+The records below were made with `make model-records` and `make model-plots` on commit b15bb39, on 2026-12-25, after `make setup rtl layout`. They have not been run again since the input switches were resized and the model gained its tracking of a moving input and the comparator's noise excess factor of 1.735, which lower the SNDR at ss_cold from 60.72 to 59.43 dB (doc/datasheet.md). The adc_model runs took 3.9 CPU minutes at tt, of which the 16 levels on the transistors took about 3.6, and 0.3 to 0.4 CPU minutes at each other corner.
 
 ## SNDR at every corner
 
