@@ -234,21 +234,14 @@ def settling_error_v(start_v, input_v, tau_s, window_s):
     return (np.asarray(start_v) - np.asarray(input_v)) * np.exp(-window_s / tau_s)
 
 
-def tracked_v(start_v, source, tau, window_s, step_s=TRACK_STEP_S):
-    """V(0) of dV/dt = (v_in(t) - V) / tau(t) over -T_track <= t <= 0, from V(-T_track) =
-    start_v, by fourth-order Runge-Kutta in steps of at most step_s.
-
-    source(t) and tau(t) give v_in and tau of every sample at t from its sampling instant.
-    """
+def runge_kutta(start_v, rate, window_s, step_s):
+    """V(0) of dV/dt = rate(t, V) over -T_track <= t <= 0, from V(-T_track) = start_v, by
+    fourth-order Runge-Kutta in equal steps of at most step_s."""
     if window_s <= 0 or step_s <= 0:
         raise ValueError(f"window {window_s} s and step {step_s} s must be positive")
     steps = int(np.ceil(window_s / step_s))
     step = window_s / steps
     value = np.array(start_v, dtype=float, copy=True)
-
-    def rate(time, level):
-        return (source(time) - level) / tau(time)
-
     for index in range(steps):
         time = -window_s + index * step
         k1 = rate(time, value)
@@ -257,6 +250,18 @@ def tracked_v(start_v, source, tau, window_s, step_s=TRACK_STEP_S):
         k4 = rate(time + step, value + step * k3)
         value = value + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
     return value
+
+
+def tracked_v(start_v, source, tau, window_s, step_s=TRACK_STEP_S):
+    """V(0) of dV/dt = (v_in(t) - V) / tau(t) over -T_track <= t <= 0, from V(-T_track) =
+    start_v, by fourth-order Runge-Kutta in steps of at most step_s.
+
+    source(t) and tau(t) give v_in and tau of every sample at t from its sampling instant.
+    """
+    def rate(time, level):
+        return (source(time) - level) / tau(time)
+
+    return runge_kutta(start_v, rate, window_s, step_s)
 
 
 def top_deviation_v(path, drop_v, across_v, guess_v):
@@ -283,26 +288,14 @@ def tracked_side_v(start_v, source, path, window_s, step_s=TRACK_STEP_S):
 
     source(t) gives v_src of every sample at t from its sampling instant.
     """
-    if window_s <= 0 or step_s <= 0:
-        raise ValueError(f"window {window_s} s and step {step_s} s must be positive")
-    steps = int(np.ceil(window_s / step_s))
-    step = window_s / steps
-    value = np.array(start_v, dtype=float, copy=True)
-    deviation = np.zeros(value.shape)
+    deviation = np.zeros(np.shape(start_v))
 
     def rate(time, across):
         nonlocal deviation
         deviation, current = top_deviation_v(path, source(time) - REFERENCE_V - across, across, deviation)
         return current / path.capacitance_f
 
-    for index in range(steps):
-        time = -window_s + index * step
-        k1 = rate(time, value)
-        k2 = rate(time + step / 2, value + step / 2 * k1)
-        k3 = rate(time + step / 2, value + step / 2 * k2)
-        k4 = rate(time + step, value + step * k3)
-        value = value + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-    return value
+    return runge_kutta(start_v, rate, window_s, step_s)
 
 
 def dac_level_v(codes, steps):

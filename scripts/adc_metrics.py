@@ -1,4 +1,5 @@
 """rimsar converter measurements"""
+import json
 import math
 import os
 import re
@@ -183,6 +184,16 @@ def run_folder(script):
     if not folder:
         sys.exit(f"{script}: no run folder (SIGNOFF_DIR or an argument)")
     return folder
+
+
+def read_json(path):
+    """A JSON record; a missing or garbled file fails."""
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: not JSON: {error.msg}") from None
 
 
 def _data_lines(path):

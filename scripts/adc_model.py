@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 import gen_adc_decks  # noqa: E402
-from adc_metrics import (LSB_V, MeasurementError, ideal_code, read_named, read_table,  # noqa: E402
+from adc_metrics import (LSB_V, MeasurementError, ideal_code, read_json, read_named, read_table,  # noqa: E402
                          read_waves, value_at)
 from comp_bench import NUMBER, SPICEINIT, comparator_include, run_deck  # noqa: E402
 from input_path import copy_columns, copy_errors, worst  # noqa: E402
@@ -970,12 +970,7 @@ def record(folder, corner, parameters, dac, comparator, taus, path, figures, spr
 def read_record(path):
     """A record that adc_model wrote, checked for what the long records and plots use."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path}: not JSON: {error.msg}") from None
+    data = read_json(path)
     missing = [key for key in ("corner", "parameters", "sndr_db", "spectrum", "dnl_lsb", "inl_lsb",
                                "sndr_vs_frequency") if key not in data]
     if missing:

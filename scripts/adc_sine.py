@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT))
 import gen_adc_decks as gen  # noqa: E402
-from adc_metrics import CODES, LSB_V, MeasurementError, read_table  # noqa: E402
+from adc_metrics import CODES, MeasurementError, ideal_code, read_table  # noqa: E402
 from adc_power import includes  # noqa: E402
 from comp_bench import SPICEINIT, comparator_include, run_deck  # noqa: E402
 from model.measures import (enob_bits, harmonic_bins, is_prime, single_sided_power,  # noqa: E402
@@ -132,10 +132,6 @@ def gather(parts, samples=gen.SINE_SAMPLES):
     if [row["sample"] for row in rows] != list(range(samples)):
         raise MeasurementError("the decks do not convert every sample of the record exactly once")
     return rows
-
-
-def ideal_code(level_v):
-    return int(min(max(math.floor(level_v / LSB_V + CODES / 2), 0), CODES - 1))
 
 
 def spectrum_figures(codes, cycles, harmonics=HARMONICS, largest=LARGEST):

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """rimsar transistor sine records"""
-import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from adc_metrics import MeasurementError  # noqa: E402
+from adc_metrics import MeasurementError, read_json  # noqa: E402
 
 KEYS = ("corner", "cycles", "samples", "frequency_per_rate", "sndr_db", "sfdr_db", "enob_bits",
         "harmonics_dbc", "source")
@@ -13,13 +12,7 @@ KEYS = ("corner", "cycles", "samples", "frequency_per_rate", "sndr_db", "sfdr_db
 
 def read_record(path):
     """One record that adc_sine wrote, checked for the keys the table and plots use."""
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise MeasurementError(f"{path}: not JSON: {error.msg}") from None
+    data = read_json(path)
     missing = [key for key in KEYS if key not in data]
     if missing:
         raise MeasurementError(f"{path}: no " + ", ".join(missing))

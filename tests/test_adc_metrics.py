@@ -4,7 +4,7 @@ import pytest
 from adc_metrics import (LSB_V, MeasurementError, code_centre_lsb, code_errors_lsb,
                          energy_shares_fj, ideal_code, max_error_offset_removed,
                          fine_sweeps, missing_codes, power_shares_uw, read_named, read_table,
-                         spice_subcircuits)
+                         read_json, spice_subcircuits)
 
 CASES = __import__("pathlib").Path(__file__).resolve().parent / "cases"
 
@@ -161,3 +161,14 @@ def test_spice_subcircuits_joins_continuations_and_drops_comments():
 def test_spice_subcircuits_refuses_broken_structure(text):
     with pytest.raises(MeasurementError):
         spice_subcircuits(text)
+
+
+def test_json_record_reads_and_fails_when_missing_or_garbled(tmp_path):
+    path = tmp_path / "record.json"
+    path.write_text('{"sndr_db": 60.1}')
+    assert read_json(path) == {"sndr_db": 60.1}
+    path.write_text('{"sndr_db": ')
+    with pytest.raises(MeasurementError, match="not JSON"):
+        read_json(path)
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_json(tmp_path / "absent.json")

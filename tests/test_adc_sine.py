@@ -9,7 +9,7 @@ import pytest
 import adc_sine
 import gen_adc_decks as gen
 import sine_records
-from adc_metrics import CODES, LSB_V, MeasurementError
+from adc_metrics import CODES, MeasurementError
 
 
 def quantized(values):
@@ -189,11 +189,9 @@ def test_record_needs_every_sample_once():
         adc_sine.gather([rows[:63]])
 
 
-def test_ideal_code_centres_and_clips():
-    assert adc_sine.ideal_code(0.5 * LSB_V) == 512
-    assert adc_sine.ideal_code(-0.5 * LSB_V) == 511
-    assert adc_sine.ideal_code(2.0) == CODES - 1 and adc_sine.ideal_code(-2.0) == 0
+def test_sine_amplitude_is_half_a_db_below_full_scale():
     assert np.isclose(gen.sine_amplitude_v(), 1.0 * 10 ** (-0.5 / 20))
+    assert np.isclose(gen.sine_sample_v(16, 1, samples=64), gen.sine_amplitude_v())
 
 
 # records
