@@ -2,7 +2,7 @@
 
 rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 for supply-droop and thermal-sense telemetry. The input is sampled on the bottom plates of a binary-weighted cap_mim_m3_1 array of 4.74 pF a side (at tt). The bottom plates then switch around the 0.5 V mid-reference, so the top plates keep their 1.0 V common mode while a dynamic-bias latch-type comparator resolves one bit a clock cycle. A SAR register on sky130_fd_sc_hd, routed with the stock OpenROAD flow, runs the conversion from a 16 MHz clock, 16 cycles a conversion.
 
-Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The comparator is drawn and extracted (capacitance only). The sampler, the capacitor array and the drivers are schematics with junction areas and estimated wire loads, and the logic is the routed netlist with its extracted wire capacitance. Unless a row says otherwise, a figure comes from the run of `.ci/run` on a clean clone of commit 4ca8996 that the README names, whose `signoff run` leaves its table in build/signoff/rimsar/spec/table.md.
+Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The comparator is drawn and extracted (capacitance only). The sampler, the capacitor array and the drivers are schematics with junction areas and estimated wire loads, and the logic is the routed netlist with its extracted wire capacitance. Unless a row says otherwise, a figure comes from the run of `.ci/run` on a clean clone of commit f6f75d5 that the README names, whose `signoff run` leaves its table in build/signoff/rimsar/spec/table.md.
 
 ## Error budget
 
@@ -34,7 +34,7 @@ The shares are those of each source alone on top of quantization. The block-run 
 
 Equation 14 of "A 1.2V Dynamic Bias Latch-type Comparator in 65nm CMOS with 0.4mV input noise" (Section IV) counts only the input pair, and gives 0.232 mV at ss_cold where the estimate from .noise at frozen operating points (comp_noise) on the extracted comparator gives 0.4025 mV. The model multiplies equation 14's term by their ratio, 1.735, so that the SNDR row counts the noise that the bench finds. At tt the same ratio is 1.874 (0.470 against 0.251 mV), so at tt the model counts about 7% less noise than comp_noise. Of comp_noise's estimate, the input pair carries 99.999% of the output noise power, the tail switch and reset 6e-6, the precharge devices 2e-6 and the latch's loading 7e-6. A second frozen copy, with the latch out of reset and lp and ln held from the clock edge to the decision, puts the latch's own noise at 0.051 mV at the comparator inputs, which gives 0.473 mV with the pre-amplifier's at tt.
 
-The model's figures on this page come from adc_model runs at tt and ss_cold with `make model-plots` on the commit that this page describes. The comp_noise figure at ss_cold comes from `signoff sim signoff/rimsar.toml comp_noise --corner ss_cold`.
+The model's figures at ss_cold and the model's rows come from that CI run, and those at tt and the plots from the adc_model runs of `make model-plots` on the same netlists. The comp_noise figure at ss_cold comes from `signoff sim signoff/rimsar.toml comp_noise --corner ss_cold`.
 
 ## Ports
 
@@ -108,7 +108,7 @@ The plot comes from `make plots` (scripts/plot_decision.py), which runs comparat
 | Code error of DC levels near both ends and at half-LSB steps, offset removed | | 0.25 LSB | at most 1 LSB | extracted comparator | all four | adc_corners |
 | Missing codes in the half-LSB sweeps | codes 508 to 515 | 0 | 0 | extracted comparator | all four | adc_corners |
 | Model against transistors | 16 DC levels | 16 of 16 agree within 1 LSB | at least 15 | model and extracted comparator | tt | adc_model |
-| Power, both rails and the references | 1 MS/s | 50.83 uW (vdda 6.89, vddd 41.95, vrefp 1.97, vcm 0.03) | at most 100 uW | extracted comparator, routed logic as transistors | tt | adc_power |
+| Power, both rails and the references | 1 MS/s | 53.56 uW (vdda 9.52, vddd 41.98, vrefp 2.02, vcm 0.05) | at most 100 uW | extracted comparator, routed logic as transistors | tt | adc_power |
 | Code error of the power run, offset removed | codes 100, 400 and 700 | 0 LSB | at most 1 LSB | extracted comparator, routed logic as transistors | tt | adc_power |
 | Comparator offset sigma | 40 samples | 2.86 mV | at most 8 mV (stretch 4 mV) | extracted | ss_cold | comp_mismatch |
 | Comparator input noise | .noise at frozen operating points, latch in reset | 0.470 mV rms (C_P 21.5 fF, gain 8.9) | at most 0.5 mV | extracted | tt | comp_noise |
