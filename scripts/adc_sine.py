@@ -17,7 +17,7 @@ import gen_adc_decks as gen  # noqa: E402
 from adc_metrics import CODES, MeasurementError, ideal_code, read_table  # noqa: E402
 from adc_power import includes  # noqa: E402
 from comp_bench import SPICEINIT, comparator_include, run_deck  # noqa: E402
-from model.measures import (enob_bits, harmonic_bins, is_prime, single_sided_power,  # noqa: E402
+from model.measures import (check_coherent, enob_bits, harmonic_bins, single_sided_power,  # noqa: E402
                             sndr_db, sfdr_db)
 
 PARTS = 4
@@ -40,8 +40,10 @@ def cycles_from_env():
         cycles = int(text)
     except ValueError:
         raise MeasurementError(f"ADC_SINE_CYCLES={text} is not a whole number") from None
-    if not is_prime(cycles) or not 0 < cycles < gen.SINE_SAMPLES / 2:
-        raise MeasurementError(f"{cycles} cycles in {gen.SINE_SAMPLES} samples is not coherent")
+    try:
+        check_coherent(gen.SINE_SAMPLES, cycles)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
     return cycles
 
 
