@@ -802,14 +802,14 @@ def sine64_sndr_db(parameters, seed=SEED):
     return sndr_db(codes, SINE_CYCLES)
 
 
-def build_parameters(dac, comparator, taus, path, temp_c):
+def build_parameters(dac, comparator, taus, sides, temp_c):
     caps_p, caps_n, total_p, total_n, values = dac
     return Parameters(caps_p=caps_p, caps_n=caps_n, total_p=total_p, total_n=total_n,
                       drop_v=comparator["drop_v"], c_p=comparator["c_p"],
                       gain=comparator["gain"], tau_s=max(taus), window_s=TRACK_WINDOW_S,
                       temp_c=temp_c, offset_sigma_v=OFFSET_SIGMA_V,
                       unit_sigma=unit_sigma(values, caps_p, caps_n),
-                      noise_excess=COMPARATOR_NOISE_EXCESS, path_p=path[0], path_n=path[1])
+                      noise_excess=COMPARATOR_NOISE_EXCESS, path_p=sides[0], path_n=sides[1])
 
 
 def compare_levels(parameters, levels, transistor_codes, seed=SEED):
@@ -937,7 +937,7 @@ def parameters_entry(parameters):
     return entry
 
 
-def record(folder, corner, parameters, dac, comparator, taus, path, figures, spread, levels):
+def record(folder, corner, parameters, dac, comparator, taus, sampled, figures, spread, levels):
     values = dac[4]
     data = {
         "source": "model, parameters from the block runs of adc_model at this corner",
@@ -945,8 +945,8 @@ def record(folder, corner, parameters, dac, comparator, taus, path, figures, spr
         "blocks": {
             "dac": {"sw_mm_cmim": values["sw_mm_cmim"], "sw_cap_mim_ca": values["sw_cap_mim_ca"]},
             "comparator": dict(comparator),
-            "input_path": {"tau_s": taus, "sine": path["sine"],
-                           "sampled_error_lsb": path["sampled_error_lsb"]},
+            "input_path": {"tau_s": taus, "sine": sampled["sine"],
+                           "sampled_error_lsb": sampled["sampled_error_lsb"]},
         },
         "parameters": parameters_entry(parameters),
         "sine": {"samples": SAMPLES, "cycles": CYCLES, "level_dbfs": LEVEL_DBFS, "seed": SEED},
@@ -1087,8 +1087,8 @@ def main():
 
     # run the input path's parts and the path through the sine, JOBS decks at a time
     run_side_by_side(folder, [("path", path_deck(header, netlist))] + sine_decks(header, netlist))
-    path = read_path(folder, dac[0], dac[1])
-    parameters = build_parameters(dac, comparator, taus, path, float(env["SIGNOFF_TEMP"]))
+    sides = read_path(folder, dac[0], dac[1])
+    parameters = build_parameters(dac, comparator, taus, sides, float(env["SIGNOFF_TEMP"]))
     print_parameters(corner, parameters, dac, comparator, taus)
     print_path(corner, parameters)
 
@@ -1096,7 +1096,7 @@ def main():
     sine = read_sine(folder)
     error = compare_sampled(parameters, sine)
     print_sampled(corner, sine, error)
-    path = {"sine": sine, "sampled_error_lsb": error}
+    sampled = {"sine": sine, "sampled_error_lsb": error}
 
     # run the model
     figures = model_figures(parameters)
@@ -1128,7 +1128,7 @@ def main():
         print(f"agreeing_levels = {sum(row['agree'] for row in levels)} of {len(levels)}, "
               "model against transistors")
 
-    record(folder, corner, parameters, dac, comparator, taus, path, figures, spread, levels)
+    record(folder, corner, parameters, dac, comparator, taus, sampled, figures, spread, levels)
 
 
 if __name__ == "__main__":
