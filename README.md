@@ -13,7 +13,7 @@ rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 (sky130A, s
 
 ## Results
 
-The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC and drivers are transistor netlists with junction areas and estimated wire loads, and the logic is routed by the stock OpenROAD flow. The model's rows come from the Python model in model/, whose parameters the adc_model bench takes from block runs at the row's corner. The Source column says where each figure comes from. Every figure comes from the run of `.ci/run` on a clean clone of commit c398949, made on 2026-12-26 with an empty HOME, which passed with SIGNOFF OPEN (every failure on signoff/pending) and SIGNOFF PASS for the three drawn cells: its `make test` runs `signoff run -j 8 signoff/rimsar.toml` for the converter rows, with its table left in build/signoff/rimsar/spec/table.md, and `signoff run -j 1` of signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml beside it for the cell rows. That clone had no copy of the locked limits beside it, so its lock check said N/A; `signoff lock` in the working tree says LOCK PASS. doc/datasheet.md gives the error budget, the characteristics and the dynamic performance.
+The comparator is drawn (layout/) and every comparator and converter bench simulates its extracted netlist, which is capacitance only. The sampler, DAC and drivers are transistor netlists with junction areas and estimated wire loads, and the logic is routed by the stock OpenROAD flow. The model's rows come from the Python model in model/, whose parameters the adc_model bench takes from block runs at the row's corner. The Source column says where each figure comes from. Every figure comes from the run of `.ci/run` on a clean clone of commit 2d27079, made on 2026-12-26 with an empty HOME, which passed with SIGNOFF OPEN (every failure on signoff/pending) and SIGNOFF PASS for the three drawn cells: its `make test` runs `signoff run -j 8 signoff/rimsar.toml` for the converter rows, with its table left in build/signoff/rimsar/spec/table.md, and `signoff run -j 1` of signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml beside it for the cell rows. That clone had no copy of the locked limits beside it, so its lock check said N/A; `signoff lock` in the working tree says LOCK PASS. doc/datasheet.md gives the error budget, the characteristics and the dynamic performance.
 
 | Row | Limit | Result | Source | Corners | Bench |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ make          # set up, build the logic, convert the 16 levels at tt and print t
 make test     # set up, build, run the pytest tests, then signoff run signoff/rimsar.toml
 ```
 
-The pytest tests include tests/test_drawn_symmetry.py, which extracts the drawn comparator, so `make pytest` alone needs `make layout` first; `make test` builds it. `make` takes about 4 minutes. `.ci/run`, which calls `make test`, took 19.1 minutes on 8 cores in that run: signoff gives 7.1 minutes to the benches, among them adc_sine's four decks at ss_cold side by side, and 10.9 to the four planted faults, in which the bit-1 fault reruns adc_corners and the dip jog reruns comp_memory at every corner. `make test` also signs off the three drawn cells, each with its own configuration (signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml), beside the converter. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`.
+The pytest tests include tests/test_drawn_symmetry.py, which extracts the drawn comparator, so `make pytest` alone needs `make layout` first; `make test` builds it. `make` takes about 4 minutes. `.ci/run`, which calls `make test`, took 18.4 minutes on 8 cores in that run: signoff gives 8.1 minutes to the benches, among them adc_sine's four decks at ss_cold side by side, and 9.1 to the four planted faults, in which the bit-1 fault reruns adc_corners and the dip jog reruns comp_memory at every corner. `make test` also signs off the three drawn cells, each with its own configuration (signoff/rimsar_preamp.toml, rimsar_latch.toml and rimsar_comparator.toml), beside the converter. While working on one bench, run it alone at one corner, for example `signoff sim signoff/rimsar.toml adc_levels --corner tt`.
 
 adc_power runs in two steps. First the converter runs with the logic co-simulated in Icarus, at reltol 1e-4, and records the SR outputs, the codes and the charge drawn from vdda, vrefp and vcm. Then the routed logic runs alone as kit transistors on the recorded SR outputs, at ngspice's default tolerance with KLU, device bypass and a 5 ns largest step, loaded by copies of the first stages that its outputs reach in the converter, and gives the vddd charge. The run fails unless both steps give the same codes. It takes about 5 CPU minutes at tt. A logic run at reltol 1e-4 with 0.5 ns steps gave a vddd share 0.2% lower.
 

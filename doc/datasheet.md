@@ -2,7 +2,7 @@
 
 rimsar is a 10-bit, 1 MS/s differential SAR ADC hard block on SKY130 for supply-droop and thermal-sense telemetry. The input is sampled on the bottom plates of a binary-weighted cap_mim_m3_1 array of 4.74 pF a side (at tt). The bottom plates then switch around the 0.5 V mid-reference, so the top plates keep their 1.0 V common mode while a dynamic-bias latch-type comparator resolves one bit a clock cycle. A SAR register on sky130_fd_sc_hd, routed with the stock OpenROAD flow, runs the conversion from a 16 MHz clock, 16 cycles a conversion.
 
-Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The comparator is drawn and extracted (capacitance only). The sampler, the capacitor array and the drivers are schematics with junction areas and estimated wire loads, and the logic is the routed netlist with its extracted wire capacitance. Unless a row says otherwise, a figure comes from the run of `.ci/run` on a clean clone of commit c398949 that the README names, whose `signoff run` leaves its table in build/signoff/rimsar/spec/table.md.
+Every figure on this page names the run that made it and says whether it comes from the model, the schematic or the extracted layout. The comparator is drawn and extracted (capacitance only). The sampler, the capacitor array and the drivers are schematics with junction areas and estimated wire loads, and the logic is the routed netlist with its extracted wire capacitance. Unless a row says otherwise, a figure comes from the run of `.ci/run` on a clean clone of commit 2d27079 that the README names, whose `signoff run` leaves its table in build/signoff/rimsar/spec/table.md.
 
 ## Error budget
 
